@@ -1,0 +1,168 @@
+Design review
+=============
+
+The plan was reviewed once before any design work began. The reviewers had
+only the request and the plan, and each of them searched the whole design for
+one kind of failure. The plan was corrected after the review, and any later
+change to the architecture gets the same review.
+
+Each row below names a failing case the review found, its severity, the fix
+that went into the plan, and the test or run that covers it. Most of the
+covering tests belong to parts that are not built yet. At present the library
+holds the row template and the first static cells (``itsal_inv_1``,
+``itsal_tap_1``, ``itsal_tie_1``, ``itsal_mux2_sd_1`` and ``itsal_mux2_db_1``),
+and these go through ``signoff run``. Where a row's test comes with a later part, the
+table says so.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - The PMOS load on ``VBP`` behaves as a saturated current source, not as
+       a resistor. I(0.1 V)/I(0.2 V) came out at 0.85 to 0.95 at 100 nA,
+       where a resistor gives 0.5. With a single replica, a two-level
+       multiplexer swung only 0.10 to 0.19 V at ss and −40 °C over 20 to
+       500 nA. A ±5 % tail mismatch left 0.13 V or no swing at all, and at
+       500 nA and 125 °C the loop saturated with ``VBP`` at 0 V.
+     - high
+     - Each load becomes a ``VBP`` current source in parallel with a
+       diode-connected clamp. The replica copies the deepest half-circuit,
+       every source-coupled cell has two pair levels, and ``VSW`` and the
+       ``IREF`` range are set by simulation at both temperatures of the slow
+       corner. The second review below (row 9) shows that the clamp alone
+       cannot do this.
+     - Swing specification rows for every source-coupled cell at both ends of
+       the ``IREF`` range, at −40 °C and 125 °C, with mismatch samples, and a
+       bench of four chained ``itsal_bufscl_1`` stages. Not in place yet,
+       comes with the source-coupled cells and the bias cell.
+   * - 2
+     - The planned 7 ns per stage held for the rising output only. The
+       falling output needed 15 to 40 ns into 5 fF at 100 nA, and its 20 to
+       80 % slew of 64 to 225 ns lay far beyond a 1.5 ns slew axis. Closing
+       the bias loop in the deck moved the fall from 40 ns to 16 ns.
+     - high
+     - Source-coupled pins get their own slew axis, taken from simulation.
+       Characterisation uses the bias cell and the stripe capacitance of the
+       block as its fixture, as ``signoff`` does. No delay is computed from
+       ``VSW / I_SS``.
+     - ``signoff`` ``arcs`` on every source-coupled cell, and the comparison
+       table states the slew it used. Not in place yet, comes with the
+       characteriser and the source-coupled cells.
+   * - 3
+     - The kit's LVS deck aligns and simplifies the netlists before the
+       project can count devices. In deep mode, a mirrored inverter pair
+       passed with "Netlists match" after the schematic had been flattened to
+       4 devices. A source-coupled cell with one tail half promoted kept equal
+       counts per cell, while after parallel merging its deep total (10) and
+       flat total (9) differed.
+     - high
+     - ``lvs/itsal.lvs`` includes the kit deck with ``net_only`` and
+       ``no_simplify``, counts on the raw netlists, and only then aligns,
+       simplifies, flattens and compares.
+     - Arrays in ``tests/cases/`` for a mirrored ``itsal_inv_1`` pair, in
+       which the cell must be reported as vanished, and for a source-coupled
+       multiplexer at an array end with one tail half promoted. Not in place
+       yet, comes with the LVS promotion study.
+   * - 4
+     - Three ``signoff`` configurations could not share one block.
+       ``routed`` stops on any master that its configuration does not list,
+       two of the three lacked the tap cell that single-cell DRC and
+       abutment need, and a fixture cell that is not listed never reaches the
+       netlist.
+     - high
+     - A single configuration, ``signoff/itsal.toml``, which cells join in
+       the order of the request. The block holds exactly the row cells it
+       lists.
+     - The whole ``signoff run signoff/itsal.toml`` in CI, on the one
+       configuration. In place.
+   * - 5
+     - The CI budget did not close. About 6,500 transients for two corners,
+       at 0.13 s for each static arc and 0.55 to 1 s for each source-coupled
+       one, needed at least 73 minutes on 2 cores against a limit of 60.
+     - high
+     - The budget is a run count per family (2,800 static points, 1,000
+       source-coupled points and 600 bisection steps). Source-coupled tables
+       are 4 × 4, the constraint grid is 3 × 3 with at most eight steps, and
+       each sweep runs inside one ngspice process.
+     - The characteriser prints its run counts and a test holds them to the
+       budget. Not in place yet, comes with the characteriser. The duration
+       in the CI log is recorded with each landing.
+   * - 6
+     - ``signoff`` takes leakage as the whole static power of a cell with its
+       fixture and removes the standing current from energy. A Liberty
+       leakage without ``I_SS`` fails ``arcs``, and so does an energy window
+       that keeps ``I_SS · VDD``, which is 8 fJ over 100 ns against about
+       0.8 fJ of switching.
+     - medium
+     - Liberty uses the same definitions. The datasheet and the comparison
+       table report ``I_SS`` and the current of the bias cell separately.
+     - ``signoff`` ``arcs`` on the source-coupled cells, and a check of
+       ``I_SS · VDD`` against the characterised leakage. Not in place yet,
+       comes with the characteriser and the source-coupled cells.
+   * - 7
+     - NWell and pSD ended at the side edges. A cell at the end of a row then
+       left a shared-edge P+ source with 0 µm of NWell and pSD around it,
+       where NW.c asks for 0.31 µm and pSD.c for 0.18 µm (SG13G2 Layout
+       Rules), and a break edge with 0.21 µm. ``tapcell`` places no end cells
+       unless told to.
+     - medium
+     - NWell and pSD overhang the side edges by exactly those enclosures
+       (Row template), and the tap cell also ends every row.
+     - ``signoff`` ``routed`` DRC on a block whose floorplan puts a
+       shared-edge cell at a row end. Not in place yet, comes with the block.
+   * - 8
+     - By default ORFS buffers every port with the only buffer in the
+       Liberty, ``itsal_buf_1``. Each source-coupled output would gain a
+       static buffer that reads its reduced swing as a constant, and the
+       study blocks would differ in buffer count.
+     - medium
+     - ``DONT_BUFFER_PORTS=1``, every instance and net ``dont_touch``, and no
+       repair step that adds cells.
+     - A test that the routed netlist holds the written instances plus only
+       taps, end cells and fill. Not in place yet, comes with the block.
+
+Second review
+-------------
+
+A second review of the source-coupled load and the replica bias found two more
+cases. Both concern parts that are not built yet, so each stays open until its
+part exists, and the part must follow the rule in the last column.
+
+.. list-table:: Findings of the second review
+   :header-rows: 1
+   :widths: 4 32 8 20 36
+
+   * - Row
+     - Failing case
+     - Severity
+     - Status
+     - Rule for the part
+   * - 9
+     - The diode clamp cannot hold a 0.20 V swing at both −40 °C and 125 °C.
+       At fixed current the voltage of a MOS diode drops by about 1 mV/K, or
+       about 165 mV over that range. A clamp sized at one temperature is
+       therefore either off at the other or carries the whole tail.
+     - high
+     - Open. The part is not built yet and is listed in ``signoff/pending``.
+     - The source-coupled load and the bias must hold the stated swing at
+       both temperatures, at both ends of the ``IREF`` range and under
+       mismatch, and simulation must show this before any source-coupled
+       layout is drawn. The first candidate is a long, narrow PMOS load that
+       ``VBP`` holds in triode.
+   * - 10
+     - The replica sets the load for half of the current that a real gate
+       steers into it. The replica carries one tail half, while the
+       conducting side of a gate carries the whole ``I_SS``. The replica node
+       therefore reads ``VDD − VSW``, but the low output of a real gate falls
+       below that.
+     - high
+     - Open. The part is not built yet and is listed in ``signoff/pending``.
+     - The replica carries the complete tail current into one full load. The
+       replica swing error is measured at the low output of a real gate, not
+       at the replica node.

@@ -1,0 +1,1 @@
+"""ITSAL low-voltage cell library for IHP SG13G2."""

@@ -1,0 +1,5 @@
+"""Layout primitives"""
+
+from itsal.layout.draw import Drawer, LAYERS
+
+__all__ = ["Drawer", "LAYERS"]
