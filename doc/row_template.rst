@@ -135,7 +135,8 @@ shared edge wherever its outer device is a supply source.
        at least y = 3.18 to 3.48. The Cont column lies 0.09 to 0.25 from the
        edge and the gate next to it starts at least 0.36 from the edge.
        Apart from that source, the rails, wells and implants, nothing of the
-       cell lies within 0.55 of the edge.
+       cell lies within 0.55 of the edge. The source's Metal1 strap reaches
+       no farther than 0.30 from the edge.
      - Act.b, Gat.b, Cnt.b, Cnt.f
    * - ``top_bottom``
      - Top and bottom

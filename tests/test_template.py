@@ -44,7 +44,7 @@ def expected_rows():
         "break_edge": ([template.BREAK_ACTIV, template.BREAK_OTHER], []),
         "shared_edge": ([*template.SHARED_N_STRIP, *template.SHARED_P_STRIP,
                          *template.SHARED_CONT, template.SHARED_GATE,
-                         template.SHARED_CLEAR], []),
+                         template.SHARED_CLEAR, template.SHARED_STRAP], []),
         "top_bottom": ([], []),
         "row_ends": ([], []),
         "overlap": ([template.OVERLAP], []),
