@@ -166,3 +166,13 @@ part exists, and the part must follow the rule in the last column.
      - The replica carries the complete tail current into one full load. The
        replica swing error is measured at the low output of a real gate, not
        at the replica node.
+
+At the ss corner and 0.72 V, the bench ``benches/clamp_temperature.sp``
+measures a source-gate voltage of 0.430, 0.461, 0.489 and 0.590 V at −40 °C
+and 0.306, 0.355, 0.399 and 0.545 V at 125 °C for a candidate clamp
+(W = 0.30 µm, L = 1.0 µm) at 20, 50, 100 and 500 nA. The voltage falls by 45
+to 123 mV (0.27 to 0.75 mV/K) between the two temperatures, less than row 9
+states, but the case holds, because at 0.20 V the clamp carries 2.0 pA at
+−40 °C and 1.9 nA at 125 °C, far below the 20 nA end of the tail range, and a
+clamp widened to carry the tail at 0.20 V at 125 °C would carry about a
+thousandth of it at −40 °C.

@@ -4,6 +4,7 @@ from itsal.layout import Drawer
 
 SITES = 3
 EDGES = ("shared", "break")
+FUNCTIONS = {"Y": "!A"}
 WN = 0.50
 WP = 0.80
 

@@ -3,6 +3,7 @@
 from itsal.layout import mux2
 
 SITES = mux2.SITES
+FUNCTIONS = mux2.FUNCTIONS
 EDGES = ("shared", "shared")
 
 

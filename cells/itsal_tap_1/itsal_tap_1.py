@@ -4,6 +4,7 @@ from itsal.layout import Drawer
 
 SITES = 2
 EDGES = ("break", "break")
+FUNCTIONS = {}
 
 
 def build():

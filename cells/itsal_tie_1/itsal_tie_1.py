@@ -4,6 +4,7 @@ from itsal.layout import Drawer
 
 SITES = 4
 EDGES = ("break", "break")
+FUNCTIONS = {"HI": "1", "LO": "0"}
 WN = 0.50
 WP = 0.80
 

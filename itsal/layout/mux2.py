@@ -3,6 +3,7 @@
 from itsal.layout.draw import Drawer
 
 SITES = 11
+FUNCTIONS = {"Y": "(!S & A0) | (S & A1)"}
 WN = 0.50
 WP = 0.74
 
