@@ -3,11 +3,13 @@
 PYTHON ?= $(shell if [ -x .venv/bin/python ]; then echo .venv/bin/python; elif [ -n "$$PYTHON_EXE" ]; then echo $$PYTHON_EXE; else echo python3; fi)
 CONFIG := signoff/itsal.toml
 CELLS := $(notdir $(wildcard cells/*))
+REFERENCE := sg13g2_mux2_1
+CORNERS := typ_0p80V_25C slow_0p72V_m40C
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layouts lef views extract signoff unit test clean
+.PHONY: all layouts lef extract char liberty verilog datasheets views study unit test signoff clean
 
-all: layouts lef
+all: layouts lef liberty verilog datasheets
 
 layouts:
 	$(PYTHON) -m itsal.build layouts
@@ -15,19 +17,42 @@ layouts:
 lef: layouts
 	$(PYTHON) -m itsal.build lef
 
-# Refresh the committed views from a fresh build
-views: lef
-	mkdir -p views/lef
-	cp build/lef/*.lef views/lef/
-
-extract: all
+# Netlists with parasitics that signoff simulates again, kit reference included
+extract: layouts lef
 	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(REFERENCE)
 
-signoff: extract
-	signoff run $(CONFIG)
+char: extract
+	$(PYTHON) -m itsal.char $(CELLS) $(REFERENCE)
 
-unit:
+liberty: char
+	for corner in $(CORNERS); do \
+	  $(PYTHON) -m itsal.views.liberty --char build/char --corner $$corner \
+	    -o build/lib/$$corner/itsal_$$corner.lib $(CELLS) || exit 1; \
+	done
+
+verilog: char
+	$(PYTHON) -m itsal.views.verilog --char build/char --corner typ_0p80V_25C -o build/verilog $(CELLS)
+
+datasheets: char
+	$(PYTHON) -m itsal.views.datasheet --char build/char -o build/datasheets $(CELLS)
+
+# Refresh the committed views from a fresh build
+views: all
+	mkdir -p views/lef views/lib views/verilog views/datasheets
+	cp build/lef/*.lef views/lef/
+	for corner in $(CORNERS); do cp build/lib/$$corner/*.lib views/lib/; done
+	cp build/verilog/*.v views/verilog/
+	cp build/datasheets/*.rst views/datasheets/
+
+study: char
+	$(PYTHON) -m itsal.study.table --char build/char -o doc/study/table.rst
+
+unit: all
 	$(PYTHON) -m pytest
+
+signoff: all
+	signoff run $(CONFIG)
 
 test: unit signoff
 

@@ -10,8 +10,8 @@ Each row below names a failing case the review found, its severity, the fix
 that went into the plan, and the test or run that covers it. Most of the
 covering tests belong to parts that are not built yet. At present the library
 holds the row template and the first static cells (``itsal_inv_1``,
-``itsal_tap_1``, ``itsal_tie_1``, ``itsal_mux2_sd_1`` and ``itsal_mux2_db_1``),
-and these go through ``signoff run``. Where a row's test comes with a later part, the
+``itsal_tap_1``, ``itsal_tie_1``, ``itsal_mux2_sd_1`` and ``itsal_mux2_db_1``)
+with their characterised timing views, and these go through ``signoff run``. Where a row's test comes with a later part, the
 table says so.
 
 .. list-table:: Findings of the design review
@@ -90,9 +90,10 @@ table says so.
        source-coupled points and 600 bisection steps). Source-coupled tables
        are 4 × 4, the constraint grid is 3 × 3 with at most eight steps, and
        each sweep runs inside one ngspice process.
-     - The characteriser prints its run counts and a test holds them to the
-       budget. Not in place yet, comes with the characteriser. The duration
-       in the CI log is recorded with each landing.
+     - The characteriser prints its run counts per family and corner, and
+       ``tests/test_char.py`` holds the static family to 2,800 runs over both
+       corners. The source-coupled counts come with the source-coupled cells.
+       The duration in the CI log is recorded with each landing.
    * - 6
      - ``signoff`` takes leakage as the whole static power of a cell with its
        fixture and removes the standing current from energy. A Liberty

@@ -24,7 +24,7 @@ def tokenize(text):
 
 
 class Parser:
-    """Recursive descent: or < xor < and < not < atom."""
+    """Recursive descent in Liberty precedence: or < and < xor < not < atom."""
 
     def __init__(self, text):
         self.text = text
@@ -48,24 +48,24 @@ class Parser:
         return tree
 
     def parse_or(self):
-        tree = self.parse_xor()
+        tree = self.parse_and()
         while self.peek() in ("|", "+"):
             self.take()
-            tree = ("or", tree, self.parse_xor())
-        return tree
-
-    def parse_xor(self):
-        tree = self.parse_and()
-        while self.peek() == "^":
-            self.take()
-            tree = ("xor", tree, self.parse_and())
+            tree = ("or", tree, self.parse_and())
         return tree
 
     def parse_and(self):
-        tree = self.parse_not()
+        tree = self.parse_xor()
         while self.peek() in ("&", "*"):
             self.take()
-            tree = ("and", tree, self.parse_not())
+            tree = ("and", tree, self.parse_xor())
+        return tree
+
+    def parse_xor(self):
+        tree = self.parse_not()
+        while self.peek() == "^":
+            self.take()
+            tree = ("xor", tree, self.parse_not())
         return tree
 
     def parse_not(self):
