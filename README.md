@@ -19,16 +19,18 @@ The library runs from one reduced supply at two locked corners.
 | `itsal_mux2_sd_1` | Y = S ? A1 : A0 | shared diffusion | 5.28 | 19.96 |
 | `itsal_mux2_db_1` | Y = S ? A1 : A0 | diffusion break | 5.28 | 19.96 |
 
-Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The transmission-gate and source-coupled multiplexers, the bias cell and the completing cells are not drawn yet. `signoff/pending` lists every part of the request that is still missing.
+Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. Both multiplexer styles are 11 sites wide today. The locked width goals ask for 10 sites for `itsal_mux2_db_1` (the kit's `sg13g2_mux2_1`) and 9 for `itsal_mux2_sd_1`, and stay in `signoff/pending` until the pair is redrawn. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The transmission-gate and source-coupled multiplexers, the bias cell and the completing cells are not drawn yet. `signoff/pending` lists every part of the request that is still missing.
 
 ## Set-up
 
 You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout 0.30, Magic, Netgen, ngspice and the `signoff` command on the `PATH`. Two commands do the rest from a fresh clone.
 
 ```
-make          # build every cell layout and LEF view into build/
-make test     # unit tests, signoff extract, then signoff run signoff/itsal.toml
+make          # layouts, LEF, signoff extract, characterisation, Liberty, Verilog, datasheets
+make test     # the same build, the unit tests, then signoff run signoff/itsal.toml
 ```
+
+`make study` writes the comparison table `doc/study/table.rst` from the characterisation results.
 
 `.ci/run` creates a virtual environment in `.venv` with the pinned Python packages (`klayout` 0.30.8 and `pytest` 9.2.0 from PyPI) before it calls `make test`. Without `.venv` the Makefile falls back to `$PYTHON_EXE`, which must have the `klayout` module.
 
@@ -38,6 +40,16 @@ make test     # unit tests, signoff extract, then signoff run signoff/itsal.toml
 
 The whole `signoff run` took 14 s of wall time (52 CPU-seconds) on an 8-core machine for the five cells above.
 
+## Timing views
+
+The characteriser `itsal.char` simulates the netlist that `signoff extract` writes, with the kit's ngspice models at both locked corners. Static tables are 5 × 5, over 0.02 to 1.5 ns of input slew (20 to 80 %) and 1 to 40 fF of load, with delays at 50 % of VDD. Each deck sweeps its table inside one ngspice process, and the decks run in a pool with one ngspice thread per worker. Energy is the charge from VDD per output transition less the standing current and the load's CV², and leakage covers every input state. The run that made the committed views used 344 ngspice runs per corner for the library and 158 per corner for the kit's `sg13g2_mux2_1`, and took 75 s on 8 cores.
+
+| view | built into | committed in |
+|---|---|---|
+| Liberty, one library per corner | `build/lib/<corner>/` | `views/lib/` |
+| Verilog with specify delays at 0.1 ns and 10 fF from the typical tables | `build/verilog/` | `views/verilog/` |
+| datasheet | `build/datasheets/` | `views/datasheets/` |
+
 ## Layout
 
 | folder | holds |
@@ -46,6 +58,9 @@ The whole `signoff run` took 14 s of wall time (52 CPU-seconds) on an 8-core mac
 | `itsal/layout/` | drawing primitives and the shared MUX2 generator |
 | `itsal/lef.py` | the LEF writer, which derives each abstract from the built layout |
 | `itsal/edges.py` | the side-edge rule check of the row template |
+| `itsal/char/` | the characteriser |
+| `itsal/views/` | the Liberty, Verilog and datasheet writers |
+| `itsal/study/` | the comparison table |
 | `views/lef/` | committed LEF views, held equal to the rebuilt ones by `signoff` |
 | `doc/` | the row template and the design review table |
 | `tests/` | unit tests, and `tests/faults/` with deliberate test bugs for `signoff`'s fault check |
