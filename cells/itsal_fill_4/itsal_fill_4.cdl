@@ -1,0 +1,4 @@
+* itsal_fill_4 schematic
+.SUBCKT itsal_fill_4 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

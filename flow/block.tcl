@@ -1,0 +1,106 @@
+# ITSAL block flow
+
+set platform $::env(PLATFORM_DIR)
+set results $::env(RESULTS_DIR)
+source $platform/template.tcl
+source $::env(DESIGN_CONFIG)
+
+proc step {name} {
+  puts "==== $name"
+}
+
+# Read the library
+step read
+read_lef $platform/sg13g2_tech.lef
+read_lef $platform/lef/itsal_site.lef
+foreach lef [lsort [glob $platform/lef/itsal_*.lef]] {
+  if {[file tail $lef] != "itsal_site.lef"} {
+    read_lef $lef
+  }
+}
+read_liberty $platform/lib/itsal_typ_0p80V_25C.lib
+read_verilog $::env(VERILOG)
+link_design $::env(DESIGN)
+
+# Make rows and tracks on the template grid
+step floorplan
+initialize_floorplan -die_area $itsal::die_area -core_area $itsal::core_area -site $itsal::site
+foreach track $itsal::tracks {
+  lassign $track layer direction pitch offset
+  if {$direction == "HORIZONTAL"} {
+    make_tracks $layer -x_offset $itsal::site_width -x_pitch [expr {2 * $itsal::site_width}] \
+      -y_offset $offset -y_pitch $pitch
+  } else {
+    make_tracks $layer -x_offset $offset -x_pitch $pitch -y_offset 0 -y_pitch 0.42
+  }
+}
+
+# Place taps and end cells
+step tapcell
+source $platform/tapcell.tcl
+
+# Fix the row-end cases
+set block [ord::get_db_block]
+set units [$block getDbUnitsPerMicron]
+foreach {name x y orient} $itsal::fixed {
+  set inst [$block findInst $name]
+  if {$inst == "NULL"} {
+    error "fixed instance $name is not in the netlist"
+  }
+  $inst setOrient $orient
+  $inst setLocation [expr {round($x * $units)}] [expr {round($y * $units)}]
+  $inst setPlacementStatus FIRM
+}
+
+# Draw supplies and bias stripes
+step pdn
+source $platform/pdn.tcl
+source $platform/bias_grid.tcl
+
+# Freeze the netlist as written, after the supplies are connected
+set_dont_touch [get_cells *]
+set_dont_touch [get_nets *]
+
+# Place pins and cells
+step place
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement -density 0.6
+detailed_placement
+filler_placement {itsal_fill_4 itsal_fill_2 itsal_fill_1}
+check_placement -verbose
+
+# Count access points of every pin on Metal1 and Metal2
+step pin_access
+set_routing_layers -signal Metal2-Metal5
+pin_access
+set report [open $results/pin_access.csv w]
+puts $report "cell,pin,openroad_points"
+set seen {}
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  set cell [$master getName]
+  if {[lsearch -exact $seen $cell] >= 0} { continue }
+  lappend seen $cell
+  foreach mterm [$master getMTerms] {
+    if {[$mterm getSigType] != "SIGNAL"} { continue }
+    set points 0
+    foreach mpin [$mterm getMPins] {
+      foreach pattern [$mpin getPinAccess] {
+        incr points [llength $pattern]
+      }
+    }
+    puts $report "$cell,[$mterm getName],$points"
+  }
+}
+close $report
+
+# Route
+step route
+global_route
+detailed_route -output_drc $results/route_drc.rpt
+
+# Write the results
+step write
+write_db $results/6_final.odb
+write_def $results/6_final.def
+write_verilog $results/6_final.v

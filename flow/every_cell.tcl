@@ -1,0 +1,20 @@
+# Floorplan of the every-cell block
+
+namespace eval itsal {
+  # Keep the core on the site and track grids: x margins in whole sites, y in whole rows
+  variable die_area {0 0 33.60 22.68}
+  variable core_area {4.80 3.78 28.80 18.90}
+
+  variable strap_pitch_x 9.60
+  variable strap_offset_x 2.16
+  variable strap_pitch_y 7.56
+  variable strap_offset_y 1.89
+  variable bias_strap_width 0.40
+  variable bias_straps {VBN 12.24 VBP 13.20}
+
+  # Put shared-edge cells against the end cells, the inverter turned so its shared edge faces the row end
+  variable fixed {
+    u_end_mux 5.76 3.78 R0
+    u_end_inv 26.40 7.56 R180
+  }
+}

@@ -1,0 +1,28 @@
+# Pin B has a port without a shape
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO access_empty_pin
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.44 BY 3.78 ;
+  SITE itsal_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 1.535 0.825 1.825 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+    END
+  END B
+END access_empty_pin
+
+END LIBRARY
