@@ -7,9 +7,9 @@ REFERENCE := sg13g2_mux2_1
 CORNERS := typ_0p80V_25C slow_0p72V_m40C
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layouts lef extract char liberty verilog datasheets views study unit test signoff clean
+.PHONY: all layouts lef extract char liberty verilog datasheets platform block access views study unit test signoff clean
 
-all: layouts lef liberty verilog datasheets
+all: layouts lef liberty verilog datasheets block access
 
 layouts:
 	$(PYTHON) -m itsal.build layouts
@@ -36,6 +36,27 @@ verilog: char
 
 datasheets: char
 	$(PYTHON) -m itsal.views.datasheet --char build/char -o build/datasheets $(CELLS)
+
+# Block of every listed row cell, placed and routed by OpenROAD
+BLOCK := build/block
+FLOW_ENV := PLATFORM_DIR=$(CURDIR)/build/platform RESULTS_DIR=$(CURDIR)/$(BLOCK)
+
+platform: lef liberty
+	$(PYTHON) -m itsal.block.platform
+
+block: platform
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	start=$$(date +%s); \
+	$(FLOW_ENV) DESIGN=every_cell DESIGN_CONFIG=$(CURDIR)/flow/every_cell.tcl VERILOG=$(CURDIR)/block/every_cell.v \
+	  openroad -exit -no_init flow/block.tcl > $(BLOCK)/flow.log 2>&1 || { tail -30 $(BLOCK)/flow.log; exit 1; }; \
+	$(PYTHON) -m itsal.block.report $(BLOCK) --verilog block/every_cell.v --seconds $$(( $$(date +%s) - start ))
+	$(PYTHON) -m itsal.block.stream $(BLOCK)/6_final.def --platform build/platform -o $(BLOCK)/6_final.gds
+
+# Access points per pin, from OpenROAD and from a KLayout query on the LEF shapes
+access: block
+	$(FLOW_ENV) openroad -exit -no_init flow/pin_access.tcl > $(BLOCK)/pin_access.log 2>&1 || { tail -30 $(BLOCK)/pin_access.log; exit 1; }
+	grep '^pin_access:' $(BLOCK)/pin_access.log
+	$(PYTHON) -m itsal.access $$(ls build/lef/itsal_*.lef | grep -v itsal_site.lef) -o $(BLOCK)/access_klayout.csv
 
 # Refresh the committed views from a fresh build
 views: all

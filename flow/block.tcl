@@ -69,33 +69,9 @@ detailed_placement
 filler_placement {itsal_fill_4 itsal_fill_2 itsal_fill_1}
 check_placement -verbose
 
-# Count access points of every pin on Metal1 and Metal2
-step pin_access
-set_routing_layers -signal Metal2-Metal5
-pin_access
-set report [open $results/pin_access.csv w]
-puts $report "cell,pin,openroad_points"
-set seen {}
-foreach inst [$block getInsts] {
-  set master [$inst getMaster]
-  set cell [$master getName]
-  if {[lsearch -exact $seen $cell] >= 0} { continue }
-  lappend seen $cell
-  foreach mterm [$master getMTerms] {
-    if {[$mterm getSigType] != "SIGNAL"} { continue }
-    set points 0
-    foreach mpin [$mterm getMPins] {
-      foreach pattern [$mpin getPinAccess] {
-        incr points [llength $pattern]
-      }
-    }
-    puts $report "$cell,[$mterm getName],$points"
-  }
-}
-close $report
-
 # Route
 step route
+set_routing_layers -signal Metal2-Metal5
 global_route
 detailed_route -output_drc $results/route_drc.rpt
 

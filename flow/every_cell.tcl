@@ -9,8 +9,9 @@ namespace eval itsal {
   variable strap_offset_x 2.16
   variable strap_pitch_y 7.56
   variable strap_offset_y 1.89
+  # Keep the bias straps between the VDD strap at 11.76 and the VSS strap at 16.56
   variable bias_strap_width 0.40
-  variable bias_straps {VBN 12.24 VBP 13.20}
+  variable bias_straps {VBN 13.68 VBP 14.64}
 
   # Put shared-edge cells against the end cells, the inverter turned so its shared edge faces the row end
   variable fixed {

@@ -48,6 +48,7 @@ def template_tcl():
         f"  variable bias_tracks {{{bias}}}",
         f"  variable bias_width {template.BIAS_WIDTH}",
         f"  variable tap_distance {template.TAP_DISTANCE}",
+        f"  variable pin_via_y {{{' '.join(str(y) for y in template.PIN_VIA_Y)}}}",
         "}",
     ]
     return "\n".join(lines) + "\n"
