@@ -66,8 +66,8 @@ views: all
 	cp build/verilog/*.v views/verilog/
 	cp build/datasheets/*.rst views/datasheets/
 
-study: char
-	$(PYTHON) -m itsal.study.table --char build/char -o doc/study/table.rst
+study: char access
+	$(PYTHON) -m itsal.study.table --char build/char --block $(BLOCK) -o doc/study/table.rst
 
 unit: all
 	$(PYTHON) -m pytest

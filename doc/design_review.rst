@@ -9,9 +9,10 @@ change to the architecture gets the same review.
 Each row below names a failing case the review found, its severity, the fix
 that went into the plan, and the test or run that covers it. Most of the
 covering tests belong to parts that are not built yet. At present the library
-holds the row template and the first static cells (``itsal_inv_1``,
+holds the row template, the first static cells (``itsal_inv_1``,
 ``itsal_tap_1``, ``itsal_tie_1``, ``itsal_mux2_sd_1`` and ``itsal_mux2_db_1``)
-with their characterised timing views, and these go through ``signoff run``. Where a row's test comes with a later part, the
+with their characterised timing views, the fill cells and the routed block of
+every cell, and these go through ``signoff run``. Where a row's test comes with a later part, the
 table says so.
 
 .. list-table:: Findings of the design review
@@ -115,8 +116,10 @@ table says so.
      - medium
      - NWell and pSD overhang the side edges by exactly those enclosures
        (Row template), and the tap cell also ends every row.
-     - ``signoff`` ``routed`` DRC on a block whose floorplan puts a
-       shared-edge cell at a row end. Not in place yet, comes with the block.
+     - ``signoff`` ``routed`` DRC on ``block/every_cell.v``, whose
+       floorplan (``flow/every_cell.tcl``) puts ``itsal_mux2_sd_1`` and a
+       flipped ``itsal_inv_1`` with their shared edges against row-end
+       cells. ``tests/test_block.py`` holds the two placements. In place.
    * - 8
      - By default ORFS buffers every port with the only buffer in the
        Liberty, ``itsal_buf_1``. Each source-coupled output would gain a
@@ -125,8 +128,9 @@ table says so.
      - medium
      - ``DONT_BUFFER_PORTS=1``, every instance and net ``dont_touch``, and no
        repair step that adds cells.
-     - A test that the routed netlist holds the written instances plus only
-       taps, end cells and fill. Not in place yet, comes with the block.
+     - ``tests/test_block.py`` requires the routed DEF to hold exactly the
+       written instances plus taps, end cells and fill, and ``make block``
+       stops when it does not. In place.
 
 Second review
 -------------

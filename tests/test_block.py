@@ -2,6 +2,7 @@
 
 import csv
 import json
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -101,9 +102,8 @@ def test_routed_block_holds_the_written_netlist():
 
 
 def test_every_listed_row_cell_is_placed():
-    text = (ROOT / "signoff" / "itsal.toml").read_text()
-    listed = text.split("cells = [", 1)[1].split("]", 1)[0]
-    cells = {name.strip().strip('"') for name in listed.replace("\n", "").split(",")}
+    with (ROOT / "signoff" / "itsal.toml").open("rb") as handle:
+        cells = set(tomllib.load(handle)["library"]["cells"])
     used = set(report.components(built("6_final.def")).values())
     print(f"listed {sorted(cells)}")
     assert cells <= used, f"not placed: {sorted(cells - used)}"

@@ -50,6 +50,23 @@ The characteriser `itsal.char` simulates the netlist that `signoff extract` writ
 | Verilog with specify delays at 0.1 ns and 10 fF from the typical tables | `build/verilog/` | `views/verilog/` |
 | datasheet | `build/datasheets/` | `views/datasheets/` |
 
+## Block
+
+`make block` places and routes `block/every_cell.v`, a block that instantiates every row cell of the sign-off configuration, with OpenROAD. `build/platform/` is assembled first from the kit's ORFS platform (technology LEF and layer map) and the project's own scripts in `flow/platform/`, with the tracks and bias tracks written from `itsal/template.py`.
+
+| step | script | what it does |
+|---|---|---|
+| floorplan | `flow/block.tcl`, `flow/every_cell.tcl` | rows of `itsal_site` and the template's tracks; the floorplan puts `itsal_mux2_sd_1` and a flipped `itsal_inv_1` with their shared edges against row-end cells |
+| taps | `flow/platform/tapcell.tcl` | `itsal_tap_1` every 18 µm and at both ends of every row |
+| power | `flow/platform/pdn.tcl` | Metal1 rails on the cell rails, straps on Metal4 and Metal5 |
+| bias | `flow/platform/bias_grid.tcl` | `VBN` and `VBP` stripes on each row's Metal2 bias tracks, strapped on Metal4 to block pins |
+| place and route | `flow/block.tcl` | global and detailed placement, fill, global and detailed routing |
+| GDS | `itsal/block/stream.py` | the routed DEF with every cell's own GDS, for `signoff`'s `routed` check |
+
+The netlist is final as written. No step buffers ports, repairs or resizes, and every instance and net is `dont_touch`. `itsal/block/report.py` compares the routed DEF with the written netlist and writes `build/block/summary.json` with the detailed-route violations, the routed wirelength and the flow time.
+
+`make access` counts the access points of every signal pin twice. `flow/pin_access.tcl` places each cell alone and runs OpenROAD's `pin_access`, and `itsal/access.py` queries the LEF shapes with KLayout. `tests/test_block.py` compares the two on the template's Via1 rows and holds every pin to at least two points.
+
 ## Layout
 
 | folder | holds |
@@ -61,6 +78,8 @@ The characteriser `itsal.char` simulates the netlist that `signoff extract` writ
 | `itsal/char/` | the characteriser |
 | `itsal/views/` | the Liberty, Verilog and datasheet writers |
 | `itsal/study/` | the comparison table |
+| `itsal/block/`, `itsal/access.py` | the block platform, GDS writer and report, and the KLayout pin-access query |
+| `block/`, `flow/` | the block netlist, its floorplan and the OpenROAD scripts |
 | `views/lef/` | committed LEF views, held equal to the rebuilt ones by `signoff` |
 | `doc/` | the row template and the design review table |
 | `tests/` | unit tests, and `tests/faults/` with deliberate test bugs for `signoff`'s fault check |
