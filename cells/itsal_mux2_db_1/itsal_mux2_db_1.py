@@ -2,7 +2,7 @@
 
 from itsal.layout import mux2
 
-SITES = mux2.SITES
+SITES = mux2.SITES["db"]
 FUNCTIONS = mux2.FUNCTIONS
 EDGES = ("break", "break")
 

@@ -1,11 +1,9 @@
 * itsal_mux2_sd_1 schematic
 .SUBCKT itsal_mux2_sd_1 A0 A1 S Y VDD VSS
 *.PININFO A0:I A1:I S:I Y:O VDD:B VSS:B
-* select inverter, two fingers
+* select inverter, one finger
 MN0 Sb S VSS VSS sg13_lv_nmos W=0.50u L=0.13u
-MN1 Sb S VSS VSS sg13_lv_nmos W=0.50u L=0.13u
 MP0 Sb S VDD VDD sg13_lv_pmos W=0.74u L=0.13u
-MP1 Sb S VDD VDD sg13_lv_pmos W=0.74u L=0.13u
 * AOI stage, net6 = !(S ? A1 : A0)
 MN2 n1 Sb VSS VSS sg13_lv_nmos W=0.50u L=0.13u
 MN3 net6 A0 n1 VSS sg13_lv_nmos W=0.50u L=0.13u

@@ -2,7 +2,7 @@
 
 from itsal.layout import mux2
 
-SITES = mux2.SITES
+SITES = mux2.SITES["sd"]
 FUNCTIONS = mux2.FUNCTIONS
 EDGES = ("shared", "shared")
 
