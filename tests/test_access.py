@@ -15,12 +15,7 @@ CASES = REPOSITORY / "tests" / "cases" / "access"
 VIEWS = REPOSITORY / "views" / "lef"
 
 # Real pins below PIN_MIN_SITES, with their counts
-SHORT_PINS = {
-    ("itsal_mux2_db_1", "A0"): 0,
-    ("itsal_mux2_db_1", "S"): 1,
-    ("itsal_mux2_sd_1", "A0"): 0,
-    ("itsal_mux2_sd_1", "S"): 1,
-}
+SHORT_PINS = {}
 
 
 def test_enclosure_width():

@@ -16,10 +16,10 @@ The library runs from one reduced supply at two locked corners.
 | `itsal_inv_1` | Y = !A | shared source edge on the left | 1.44 | 5.44 |
 | `itsal_tap_1` | NWell tie to VDD, substrate tie to VSS | break | 0.96 | 3.63 |
 | `itsal_tie_1` | HI = 1, LO = 0 | break | 1.92 | 7.26 |
-| `itsal_mux2_sd_1` | Y = S ? A1 : A0 | shared diffusion | 5.28 | 19.96 |
-| `itsal_mux2_db_1` | Y = S ? A1 : A0 | diffusion break | 5.28 | 19.96 |
+| `itsal_mux2_sd_1` | Y = S ? A1 : A0 | shared diffusion | 4.32 | 16.33 |
+| `itsal_mux2_db_1` | Y = S ? A1 : A0 | diffusion break | 4.80 | 18.14 |
 
-Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. Both multiplexer styles are 11 sites wide today. The locked width goals ask for 10 sites for `itsal_mux2_db_1` (the kit's `sg13g2_mux2_1`) and 9 for `itsal_mux2_sd_1`, and stay in `signoff/pending` until the pair is redrawn. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The transmission-gate and source-coupled multiplexers, the bias cell and the completing cells are not drawn yet. `signoff/pending` lists every part of the request that is still missing.
+Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. `itsal_mux2_db_1` is 10 sites wide, as the kit's `sg13g2_mux2_1`, and `itsal_mux2_sd_1` is 9 sites wide, which meets the locked width goals. Both multiplexers are wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The transmission-gate and source-coupled multiplexers, the bias cell and the completing cells are not drawn yet. `signoff/pending` lists every part of the request that is still missing.
 
 ## Set-up
 
