@@ -2,6 +2,7 @@
 
 import csv
 import json
+import re
 import tomllib
 from pathlib import Path
 
@@ -117,11 +118,14 @@ def cell_width(cell):
 
 
 def test_shared_edge_cells_end_rows():
+    pattern = re.compile(r"^\s*-\s+(\S+)\s+(\S+).*?\+\s+(?:PLACED|FIRM|FIXED)\s+"
+                         r"\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)")
     places = {}
     for line in built("6_final.def").read_text().splitlines():
-        parts = line.split()
-        if len(parts) > 8 and parts[0] == "-" and parts[3] in ("PLACED", "FIRM", "FIXED"):
-            places[parts[1]] = (parts[2], int(parts[5]), int(parts[6]), parts[8])
+        match = pattern.match(line)
+        if match:
+            name, master, x, y, orient = match.groups()
+            places[name] = (master, int(x), int(y), orient)
     taps = [place for place in places.values() if place[0] == "itsal_tap_1"]
     mux, inverter = places["u_end_mux"], places["u_end_inv"]
     print(f"u_end_mux {mux}, u_end_inv {inverter}")

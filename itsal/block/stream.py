@@ -14,6 +14,7 @@ class StreamError(Exception):
 def stream(def_path, platform, out):
     if not def_path.is_file():
         raise StreamError(f"no routed DEF {def_path}")
+    platform = platform.resolve()
     lefs = [platform / "sg13g2_tech.lef", platform / "lef" / "itsal_site.lef"]
     lefs += sorted(path for path in (platform / "lef").glob("itsal_*.lef") if path.stem != "itsal_site")
     gds = sorted((platform / "gds").glob("itsal_*.gds"))

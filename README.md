@@ -18,8 +18,9 @@ The library runs from one reduced supply at two locked corners.
 | `itsal_tie_1` | HI = 1, LO = 0 | break | 1.92 | 7.26 |
 | `itsal_mux2_sd_1` | Y = S ? A1 : A0 | shared diffusion | 4.32 | 16.33 |
 | `itsal_mux2_db_1` | Y = S ? A1 : A0 | diffusion break | 4.80 | 18.14 |
+| `itsal_fill_1`, `itsal_fill_2`, `itsal_fill_4` | fill | break | 0.48, 0.96, 1.92 | 1.81, 3.63, 7.26 |
 
-Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. `itsal_mux2_db_1` is 10 sites wide, as the kit's `sg13g2_mux2_1`, and `itsal_mux2_sd_1` is 9 sites wide, which meets the locked width goals. Both multiplexers are wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The transmission-gate and source-coupled multiplexers, the bias cell and the completing cells are not drawn yet. `signoff/pending` lists every part of the request that is still missing.
+Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. `itsal_mux2_db_1` is 10 sites wide, as the kit's `sg13g2_mux2_1`, and `itsal_mux2_sd_1` is 9 sites wide, which meets the locked width goals. Both multiplexers are wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The transmission-gate and source-coupled multiplexers, the bias cell and the other completing cells are not drawn yet. `signoff/pending` lists every part of the request that is still missing.
 
 ## Set-up
 
