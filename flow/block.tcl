@@ -3,6 +3,7 @@
 set platform $::env(PLATFORM_DIR)
 set results $::env(RESULTS_DIR)
 source $platform/template.tcl
+source $platform/library.tcl
 source $::env(DESIGN_CONFIG)
 
 proc step {name} {
@@ -11,13 +12,7 @@ proc step {name} {
 
 # Read the library
 step read
-read_lef $platform/sg13g2_tech.lef
-read_lef $platform/lef/itsal_site.lef
-foreach lef [lsort [glob $platform/lef/itsal_*.lef]] {
-  if {[file tail $lef] != "itsal_site.lef"} {
-    read_lef $lef
-  }
-}
+itsal::read_library $platform
 read_liberty $platform/lib/itsal_typ_0p80V_25C.lib
 read_verilog $::env(VERILOG)
 link_design $::env(DESIGN)
@@ -25,15 +20,7 @@ link_design $::env(DESIGN)
 # Make rows and tracks on the template grid
 step floorplan
 initialize_floorplan -die_area $itsal::die_area -core_area $itsal::core_area -site $itsal::site
-foreach track $itsal::tracks {
-  lassign $track layer direction pitch offset
-  if {$direction == "HORIZONTAL"} {
-    make_tracks $layer -x_offset $itsal::site_width -x_pitch [expr {2 * $itsal::site_width}] \
-      -y_offset $offset -y_pitch $pitch
-  } else {
-    make_tracks $layer -x_offset $offset -x_pitch $pitch -y_offset 0 -y_pitch 0.42
-  }
-}
+itsal::make_template_tracks
 
 # Place taps and end cells
 step tapcell

@@ -3,15 +3,10 @@
 set platform $::env(PLATFORM_DIR)
 set results $::env(RESULTS_DIR)
 source $platform/template.tcl
+source $platform/library.tcl
 
 # Read the library
-read_lef $platform/sg13g2_tech.lef
-read_lef $platform/lef/itsal_site.lef
-foreach lef [lsort [glob $platform/lef/itsal_*.lef]] {
-  if {[file tail $lef] != "itsal_site.lef"} {
-    read_lef $lef
-  }
-}
+itsal::read_library $platform
 
 # Make one instance of every cell with a signal pin, each pin on a net and port of its own
 set db [ord::get_db]
@@ -49,15 +44,7 @@ foreach lib [$db getLibs] {
 }
 odb::dbRow_create $block probe_row $site 0 $height R0 HORIZONTAL \
   [expr {$width / round($itsal::site_width * $units)}] [expr {round($itsal::site_width * $units)}]
-foreach track $itsal::tracks {
-  lassign $track layer direction pitch offset
-  if {$direction == "HORIZONTAL"} {
-    make_tracks $layer -x_offset $itsal::site_width -x_pitch [expr {2 * $itsal::site_width}] \
-      -y_offset $offset -y_pitch $pitch
-  } else {
-    make_tracks $layer -x_offset $offset -x_pitch $pitch -y_offset 0 -y_pitch 0.42
-  }
-}
+itsal::make_template_tracks
 foreach {inst x} $instances {
   $inst setOrient R0
   $inst setLocation $x $height
@@ -87,7 +74,7 @@ foreach point [$block getAccessPoints] {
   set x [expr {double($x) / $units}]
   set y [expr {double($y) / $units}]
   dict incr total $key
-  set crossing [expr {[on_grid $x [expr {$itsal::site_width / 2}] $itsal::site_width] && [on_grid $y 0 0.42]}]
+  set crossing [expr {[on_grid $x {*}[itsal::track_grid Metal2]] && [on_grid $y {*}[itsal::track_grid Metal1]]}]
   dict incr grid $key $crossing
   dict incr rows $key [expr {$crossing && [lsearch -exact $access_rows [expr {round($y * $units)}]] >= 0}]
 }

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from itsal import template
-from itsal.block import report
+from itsal.block import platform, report, stream
 from itsal.block.report import ReportError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -154,21 +154,25 @@ def read_counts(path, column):
         return {(row["cell"], row["pin"]): int(row[column]) for row in csv.DictReader(handle)}
 
 
+def test_access_differences_are_found():
+    openroad = {("c", "A"): 2, ("c", "B"): 3, ("c", "C"): 2}
+    klayout = {("c", "A"): 2, ("c", "B"): 2, ("c", "D"): 1}
+    assert report.access_differences(openroad, klayout, {}) == ([("c", "B")], [], [("c", "C"), ("c", "D")])
+    assert report.access_differences(klayout, openroad, {}) == ([("c", "B")], [], [("c", "C"), ("c", "D")])
+    listed = {("c", "A"): "reason", ("c", "B"): "reason"}
+    assert report.access_differences(openroad, klayout, listed) == ([], [("c", "A")], [("c", "C"), ("c", "D")])
+
+
 def test_pin_access_two_ways():
     openroad = read_counts("pin_access.csv", "openroad_access_rows")
     klayout = read_counts("access_klayout.csv", "klayout_points")
-    assert set(openroad) == set(klayout), f"pins differ: {sorted(set(openroad) ^ set(klayout))}"
-    unlisted, gone = [], []
     for key in sorted(openroad):
-        same = openroad[key] == klayout[key]
-        print(f"{key[0]} {key[1]}: OpenROAD {openroad[key]}, KLayout {klayout[key]}"
-              + ("" if same else f" (listed: {ACCESS_DIFFERENCES.get(key, 'not listed')})"))
-        if not same and key not in ACCESS_DIFFERENCES:
-            unlisted.append(key)
-        if same and key in ACCESS_DIFFERENCES:
-            gone.append(key)
+        note = f" (listed: {ACCESS_DIFFERENCES[key]})" if key in ACCESS_DIFFERENCES else ""
+        print(f"{key[0]} {key[1]}: OpenROAD {openroad[key]}, KLayout {klayout.get(key)}{note}")
+    unlisted, agreeing, one_side = report.access_differences(openroad, klayout, ACCESS_DIFFERENCES)
+    assert not one_side, f"pins counted on one side only: {one_side}"
     assert not unlisted, f"unlisted differences: {unlisted}"
-    assert not gone, f"listed differences that no longer differ: {gone}"
+    assert not agreeing, f"listed differences that no longer differ: {agreeing}"
 
 
 def test_every_signal_pin_has_two_access_points():
@@ -176,3 +180,32 @@ def test_every_signal_pin_has_two_access_points():
     short = {key: count for key, count in openroad.items() if count < template.PIN_MIN_SITES}
     print(short)
     assert not short
+
+
+# Platform and GDS inputs
+def test_template_figures_reach_the_flow():
+    text = platform.template_tcl()
+    print(text)
+    bias = " ".join(f"{name} {y}" for name, y in template.BIAS_TRACKS.items())
+    assert f"variable bias_tracks {{{bias}}}" in text
+    assert f"variable tap_distance {template.TAP_DISTANCE}" in text
+    for layer, (direction, pitch, offset) in template.TRACKS.items():
+        assert f"{{{layer} {direction} {pitch} {offset}}}" in text
+
+
+def test_platform_needs_the_flow(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(platform.PlatformError):
+        platform.assemble(tmp_path, tmp_path / "platform")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(platform.PlatformError):
+        platform.assemble(tmp_path, tmp_path / "platform")
+
+
+def test_stream_needs_a_def_and_cells(tmp_path):
+    with pytest.raises(stream.StreamError):
+        stream.stream(tmp_path / "none.def", tmp_path, tmp_path / "out.gds")
+    (tmp_path / "lef").mkdir()
+    (tmp_path / "gds").mkdir()
+    with pytest.raises(stream.StreamError):
+        stream.stream(CASES / "small.def", tmp_path, tmp_path / "out.gds")

@@ -73,6 +73,15 @@ def instance_problems(placed, netlist):
     return problems
 
 
+def access_differences(openroad, klayout, listed):
+    """Pins counted differently and not listed, listed pins that now agree, and pins only one side has."""
+    one_side = sorted(set(openroad) ^ set(klayout))
+    both = sorted(set(openroad) & set(klayout))
+    unlisted = [key for key in both if openroad[key] != klayout[key] and key not in listed]
+    agreeing = [key for key in both if openroad[key] == klayout[key] and key in listed]
+    return unlisted, agreeing, one_side
+
+
 def wirelength(def_path):
     """Routed length of the regular nets in um, summed from the path segments."""
     text = read(def_path)
