@@ -24,14 +24,14 @@ Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. `itsal_mux
 
 ## Set-up
 
-You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout 0.30, Magic, Netgen, ngspice and the `signoff` command on the `PATH`. Two commands do the rest from a fresh clone.
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, the ORFS flow under `$FLOW_HOME` (for its ihp-sg13g2 platform), KLayout 0.30, Magic, Netgen, ngspice, OpenROAD and the `signoff` command on the `PATH`. Two commands do the rest from a fresh clone.
 
 ```
-make          # layouts, LEF, signoff extract, characterisation, Liberty, Verilog, datasheets
+make          # layouts, LEF, signoff extract, characterisation, Liberty, Verilog, datasheets, block, pin access
 make test     # the same build, the unit tests, then signoff run signoff/itsal.toml
 ```
 
-`make study` writes the comparison table `doc/study/table.rst` from the characterisation results.
+`make study` writes the comparison table `doc/study/table.rst` from the characterisation results and the block.
 
 `.ci/run` creates a virtual environment in `.venv` with the pinned Python packages (`klayout` 0.30.8 and `pytest` 9.2.0 from PyPI) before it calls `make test`. Without `.venv` the Makefile falls back to `$PYTHON_EXE`, which must have the `klayout` module.
 
