@@ -28,10 +28,9 @@ namespace eval itsal {
     set half [expr {[um $::itsal::bias_width] / 2}]
     set x [um $strap_x]
     set strap_half [expr {[um $::itsal::bias_strap_width] / 2}]
-    set patch_x [expr {[um 0.30]}]
-    set patch_y [expr {[um 0.15]}]
+    set patch_x [um 0.30]
+    set patch_y [um 0.15]
     set low ""
-    set high ""
 
     # Run the stripe along each row, mirrored in flipped rows
     foreach row [$block getRows] {
@@ -49,7 +48,6 @@ namespace eval itsal {
         [expr {$x + $patch_x}] [expr {$y + $patch_y}] STRIPE
       odb::dbSBox_create $wire $via3 $x $y STRIPE
       if {$low == "" || $y < $low} { set low $y }
-      if {$high == "" || $y > $high} { set high $y }
     }
 
     # Run the strap to the top edge of the die and pin it there

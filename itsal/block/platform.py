@@ -7,11 +7,11 @@ import sys
 from pathlib import Path
 
 from itsal import template
+from itsal.char.setup import CharError, corners
 
 ROOT = Path(__file__).resolve().parents[2]
 OVERRIDES = ROOT / "flow" / "platform"
 KIT_FILES = {"lef/sg13g2_tech.lef": "sg13g2_tech.lef", "sg13g2.map": "sg13g2.map"}
-CORNERS = ("typ_0p80V_25C", "slow_0p72V_m40C")
 
 
 class PlatformError(Exception):
@@ -82,12 +82,16 @@ def assemble(build, out):
             shutil.copyfile(path, out / folder / path.name)
         print(f"platform: {len(files)} {folder} files", flush=True)
     (out / "lib").mkdir(exist_ok=True)
-    for corner in CORNERS:
+    try:
+        names = [corner.name for corner in corners()]
+    except CharError as error:
+        raise PlatformError(str(error)) from error
+    for corner in names:
         path = build / "lib" / corner / f"itsal_{corner}.lib"
         if not path.is_file():
             raise PlatformError(f"no Liberty {path}: characterise the cells first")
         shutil.copyfile(path, out / "lib" / path.name)
-    print(f"platform: {len(CORNERS)} Liberty files", flush=True)
+    print(f"platform: {len(names)} Liberty files", flush=True)
 
 
 def main(argv=None):
