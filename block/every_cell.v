@@ -1,8 +1,8 @@
 // Block of every listed row cell
-module every_cell (a0, a1, b0, b1, s, t, y_sd, y_db, y_tie, y_end, y_inv);
+module every_cell (a0, a1, b0, b1, s, t, y_sd, y_db, y_tie, y_end, y_inv, y_tg);
   input a0, a1, b0, b1, s, t;
-  output y_sd, y_db, y_tie, y_end, y_inv;
-  wire s_n, m_sd, m_db, hi, lo, e_n;
+  output y_sd, y_db, y_tie, y_end, y_inv, y_tg;
+  wire s_n, m_sd, m_db, hi, lo, e_n, g_sd;
 
   // Select inverter and first multiplexer level
   itsal_inv_1 u_sel_inv (.A(s), .Y(s_n));
@@ -12,6 +12,10 @@ module every_cell (a0, a1, b0, b1, s, t, y_sd, y_db, y_tie, y_end, y_inv);
   // Second level, crossed
   itsal_mux2_sd_1 u_mux_sd1 (.A0(m_sd), .A1(m_db), .S(t), .Y(y_sd));
   itsal_mux2_db_1 u_mux_db1 (.A0(m_db), .A1(m_sd), .S(t), .Y(y_db));
+
+  // Transmission-gate pair in series
+  itsal_mux2tg_sd_1 u_tg_sd (.A0(m_sd), .A1(b1), .S(s_n), .Y(g_sd));
+  itsal_mux2tg_db_1 u_tg_db (.A0(g_sd), .A1(m_db), .S(t), .Y(y_tg));
 
   // Constant inputs from the tie cell
   itsal_tie_1 u_tie (.HI(hi), .LO(lo));

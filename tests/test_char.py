@@ -185,14 +185,19 @@ def test_point_off_axis_fails():
 
 # Run-count budget of the static family over both corners
 def test_static_budget(tmp_path):
+    from itsal.build import cell_names, load_generator
+    from itsal.lef import read_ports as cdl_ports
     total = 0
     for corner in setup.corners():
-        for name in ("itsal_inv_1", "itsal_tie_1", "itsal_mux2_sd_1", "itsal_mux2_db_1"):
-            from itsal.build import load_generator
-            functions = load_generator(name).FUNCTIONS
-            from itsal.lef import read_ports as cdl_ports
+        for name in cell_names():
+            generator = load_generator(name)
+            # Cells with no function (tap, fill) run no deck
+            if getattr(generator, "FAMILY", "static") != "static" or not generator.FUNCTIONS:
+                continue
             ports = [port for port, _ in cdl_ports(ROOT / "cells" / name / f"{name}.cdl", name)]
-            cell = fake_cell(tmp_path, name, tuple(ports), functions)
-            total += sum(deck.runs for deck in run.plan(cell, corner))
+            cell = fake_cell(tmp_path, name, tuple(ports), generator.FUNCTIONS)
+            runs = sum(deck.runs for deck in run.plan(cell, corner))
+            print(f"{corner.name} {name}: {runs} runs")
+            total += runs
     print(f"static runs over both corners: {total}")
     assert total <= 2800

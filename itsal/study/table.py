@@ -14,6 +14,8 @@ LOAD = 10.0   # fF
 ROWS = [
     ("itsal_mux2_sd_1", "static CMOS, shared diffusion"),
     ("itsal_mux2_db_1", "static CMOS, diffusion break"),
+    ("itsal_mux2tg_sd_1", "transmission gate, shared diffusion"),
+    ("itsal_mux2tg_db_1", "transmission gate, diffusion break"),
     ("sg13g2_mux2_1", "kit cell, for reference"),
 ]
 
