@@ -18,9 +18,15 @@ The library runs from one reduced supply at two locked corners.
 | `itsal_tie_1` | HI = 1, LO = 0 | break | 1.92 | 7.26 |
 | `itsal_mux2_sd_1` | Y = S ? A1 : A0 | shared diffusion | 4.32 | 16.33 |
 | `itsal_mux2_db_1` | Y = S ? A1 : A0 | diffusion break | 4.80 | 18.14 |
+| `itsal_mux2tg_sd_1` | Y = S ? A1 : A0 | shared diffusion | 5.28 | 19.96 |
+| `itsal_mux2tg_db_1` | Y = S ? A1 : A0 | diffusion break | 5.76 | 21.77 |
 | `itsal_fill_1`, `itsal_fill_2`, `itsal_fill_4` | fill | break | 0.48, 0.96, 1.92 | 1.81, 3.63, 7.26 |
 
-Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. `itsal_mux2_db_1` is 10 sites wide, as the kit's `sg13g2_mux2_1`, and `itsal_mux2_sd_1` is 9 sites wide, which meets the locked width goals. Both multiplexers are wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The transmission-gate and source-coupled multiplexers, the bias cell and the other completing cells are not drawn yet. `signoff/pending` lists every part of the request that is still missing.
+Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. `itsal_mux2_db_1` is 10 sites wide, as the kit's `sg13g2_mux2_1`, and `itsal_mux2_sd_1` is 9 sites wide, which meets the locked width goals.
+
+The transmission-gate multiplexers buffer A0 and A1 with inverters, so both data pins are gate loads, and pass the inverted data through two transmission gates to an output inverter. They are 11 sites (`sd`) and 12 sites (`db`) wide. Each transmission gate takes S on one device and its complement on the other, so both select nets must reach both gates from either side of the shared output node, and with poly and Metal1 alone that costs the room of two more sites than the static pair.
+
+Every multiplexer is wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Each `sd` cell shares one generator with its `db` twin (`itsal/layout/mux2.py`, `itsal/layout/mux2tg.py`), and `tests/test_twins.py` extracts both layouts with KLayout and holds them to the same devices and nets. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The source-coupled multiplexers, the bias cell and the other completing cells are not drawn yet. `signoff/pending` lists every part of the request that is still missing.
 
 ## Set-up
 
@@ -43,7 +49,7 @@ The whole `signoff run` took 17 s of wall time (78 CPU-seconds) on an 8-core mac
 
 ## Timing views
 
-The characteriser `itsal.char` simulates the netlist that `signoff extract` writes, with the kit's ngspice models at both locked corners. Static tables are 5 × 5, over 0.02 to 1.5 ns of input slew (20 to 80 %) and 1 to 40 fF of load, with delays at 50 % of VDD. Each deck sweeps its table inside one ngspice process, and the decks run in a pool with one ngspice thread per worker. Energy is the charge from VDD per output transition less the standing current and the load's CV², and leakage covers every input state. Each characterisation uses 344 ngspice runs per corner for the library and 158 per corner for the kit's `sg13g2_mux2_1`. In the clean-clone `.ci/run` of commit b0c41d5 it took 32 s on 8 cores.
+The characteriser `itsal.char` simulates the netlist that `signoff extract` writes, with the kit's ngspice models at both locked corners. Static tables are 5 × 5, over 0.02 to 1.5 ns of input slew (20 to 80 %) and 1 to 40 fF of load, with delays at 50 % of VDD. Each deck sweeps its table inside one ngspice process, and the decks run in a pool with one ngspice thread per worker. Energy is the charge from VDD per output transition less the standing current and the load's CV², and leakage covers every input state. Each characterisation uses 660 ngspice runs per corner for the library (1,320 of the 2,800-run static budget over both corners) and 158 per corner for the kit's `sg13g2_mux2_1`. In the clean-clone `.ci/run` of commit b0c41d5 it took 32 s on 8 cores.
 
 | view | built into | committed in |
 |---|---|---|
@@ -73,7 +79,8 @@ The netlist is final as written. No step buffers ports, repairs or resizes, and 
 | folder | holds |
 |---|---|
 | `cells/<cell>/` | the schematic `<cell>.cdl`, written as a netlist of the circuit, and the layout generator `<cell>.py` |
-| `itsal/layout/` | drawing primitives and the shared MUX2 generator |
+| `itsal/layout/` | drawing primitives and the shared generators of the static and transmission-gate MUX2 pairs |
+| `itsal/twins.py` | the KLayout extraction that compares each `sd` cell with its `db` twin |
 | `itsal/lef.py` | the LEF writer, which derives each abstract from the built layout |
 | `itsal/edges.py` | the side-edge rule check of the row template |
 | `itsal/char/` | the characteriser |
