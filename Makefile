@@ -25,10 +25,13 @@ extract: layouts lef
 char: extract
 	$(PYTHON) -m itsal.char $(CELLS) $(REFERENCE)
 
+# Each library is read back and held to its characterisation results before the next corner
 liberty: char
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m itsal.views.liberty --char build/char --corner $$corner \
 	    -o build/lib/$$corner/itsal_$$corner.lib $(CELLS) || exit 1; \
+	  $(PYTHON) -m itsal.views.libcheck --char build/char --corner $$corner \
+	    --lib build/lib/$$corner/itsal_$$corner.lib $(CELLS) || exit 1; \
 	done
 
 verilog: char

@@ -51,6 +51,8 @@ The characteriser `itsal.char` simulates the netlist that `signoff extract` writ
 | Verilog with specify delays at 0.1 ns and 10 fF from the typical tables | `build/verilog/` | `views/verilog/` |
 | datasheet | `build/datasheets/` | `views/datasheets/` |
 
+`make liberty` reads each library back with `itsal.views.libcheck` and stops when a table entry, an axis value, a capacitance, a leakage figure or an energy differs from the characterisation result it was written from by more than the writer's rounding to six significant digits. `tests/test_libcheck.py` holds the built and the committed libraries to the same check.
+
 ## Block
 
 `make block` places and routes `block/every_cell.v`, a block that instantiates every row cell of the sign-off configuration, with OpenROAD. `build/platform/` is assembled first from the kit's ORFS platform (technology LEF and layer map) and the project's own scripts in `flow/platform/`, with the tracks and bias tracks written from `itsal/template.py`.
@@ -83,6 +85,6 @@ The netlist is final as written. No step buffers ports, repairs or resizes, and 
 | `block/`, `flow/` | the block netlist, its floorplan and the OpenROAD scripts |
 | `views/lef/` | committed LEF views, held equal to the rebuilt ones by `signoff` |
 | `doc/` | the row template and the design review table |
-| `tests/` | unit tests, and `tests/faults/` with deliberate test bugs for `signoff`'s fault check |
+| `tests/` | unit tests, and `tests/faults/` with deliberate test bugs for `signoff`'s fault check and `tests/test_libcheck.py` |
 
 To refresh the committed views after a layout change, run `make views` and commit `views/`.
