@@ -7,7 +7,7 @@ REFERENCE := sg13g2_mux2_1
 CORNERS := typ_0p80V_25C slow_0p72V_m40C
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layouts lef extract char liberty verilog datasheets platform block access views study unit test signoff clean
+.PHONY: all layouts lef extract char liberty libraries verilog datasheets platform block access views study unit test signoff clean
 
 all: layouts lef liberty verilog datasheets block access
 
@@ -25,8 +25,11 @@ extract: layouts lef
 char: extract
 	$(PYTHON) -m itsal.char $(CELLS) $(REFERENCE)
 
-# Each library is read back and held to its characterisation results before the next corner
 liberty: char
+	$(MAKE) --no-print-directory libraries
+
+# Write each corner's library from the characterisation results and read it back against them
+libraries:
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m itsal.views.liberty --char build/char --corner $$corner \
 	    -o build/lib/$$corner/itsal_$$corner.lib $(CELLS) || exit 1; \
