@@ -45,11 +45,11 @@ make test     # the same build, the unit tests, then signoff run signoff/itsal.t
 
 `signoff` is the project's sign-off tool and is not part of this repository. It is configured by `signoff/itsal.toml`, which includes the locked corners in `signoff/itsal.limits.toml`. The check is signed off only when the last line of `signoff run signoff/itsal.toml` reads `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that list is printed at the end of every CI run.
 
-The whole `signoff run` took 17 s of wall time (78 CPU-seconds) on an 8-core machine for the cells above and the routed block, and the whole `.ci/run` of commit b0c41d5 on a clean clone took 59 s there.
+The whole `signoff run` of commit e77aec2 took 15 s of wall time (68 CPU-seconds) on an 8-core machine for the cells above and the routed block, and the whole `.ci/run` of that commit on a clean clone took 96 s there.
 
 ## Timing views
 
-The characteriser `itsal.char` simulates the netlist that `signoff extract` writes, with the kit's ngspice models at both locked corners. Static tables are 5 × 5, over 0.02 to 1.5 ns of input slew (20 to 80 %) and 1 to 40 fF of load, with delays at 50 % of VDD. Each deck sweeps its table inside one ngspice process, and the decks run in a pool with one ngspice thread per worker. Energy is the charge from VDD per output transition less the standing current and the load's CV², and leakage covers every input state. Each characterisation uses 660 ngspice runs per corner for the library (1,320 of the 2,800-run static budget over both corners) and 158 per corner for the kit's `sg13g2_mux2_1`. In the clean-clone `.ci/run` of commit b0c41d5 it took 32 s on 8 cores.
+The characteriser `itsal.char` simulates the netlist that `signoff extract` writes, with the kit's ngspice models at both locked corners. Static tables are 5 × 5, over 0.02 to 1.5 ns of input slew (20 to 80 %) and 1 to 40 fF of load, with delays at 50 % of VDD. Each deck sweeps its table inside one ngspice process, and the decks run in a pool with one ngspice thread per worker. Energy is the charge from VDD per output transition less the standing current and the load's CV², and leakage covers every input state. Each characterisation uses 660 ngspice runs per corner for the library (1,320 of the 2,800-run static budget over both corners) and 158 per corner for the kit's `sg13g2_mux2_1`. In the clean-clone `.ci/run` of commit e77aec2 it took 59 s on 8 cores.
 
 | view | built into | committed in |
 |---|---|---|
