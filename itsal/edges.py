@@ -294,7 +294,8 @@ def check_edges(cell, left, right):
     return violations
 
 
-def check_gds(gds_path, cell_name, left, right):
+def read_cell(gds_path, cell_name):
+    """Layout and cell of one GDS"""
     path = Path(gds_path)
     if not path.is_file():
         raise EdgeError(f"{path} does not exist")
@@ -306,6 +307,11 @@ def check_gds(gds_path, cell_name, left, right):
     cell = layout.cell(cell_name)
     if cell is None:
         raise EdgeError(f"{path} has no cell {cell_name}")
+    return layout, cell
+
+
+def check_gds(gds_path, cell_name, left, right):
+    _, cell = read_cell(gds_path, cell_name)
     return check_edges(cell, left, right)
 
 

@@ -113,18 +113,10 @@ class Extraction:
 
 
 def read_cell(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise TwinError(f"{path} does not exist")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TwinError(f"{path} cannot be read: {error}") from error
-    cell = layout.cell(name)
-    if cell is None:
-        raise TwinError(f"{path} has no cell {name}")
-    return layout, cell
+        return edges.read_cell(path, name)
+    except edges.EdgeError as error:
+        raise TwinError(str(error)) from error
 
 
 def extract(path, name):

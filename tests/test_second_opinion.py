@@ -92,7 +92,8 @@ def test_tg_mux_capacitance_against_hand_calculation():
 
     # Wiring, twice to A0b and X
     supplies, others = wire_caps(cell, "A0")
-    wiring = supplies + sum(others.values()) + others.get("a0b", 0.0) + others.get("x", 0.0)
+    assert "a0b" in others, f"no extracted coupling from A0 to a0b in {cell}: {sorted(others)}"
+    wiring = supplies + sum(others.values()) + others["a0b"] + others.get("x", 0.0)
     estimate = intrinsic + overlaps + wiring
     simulated = result(cell)["inputs"]["A0"]["capacitance"]
     print(f"Cox {cox:.2f} fF/um2, gate {intrinsic:.3f}, overlap {overlaps:.3f}, wiring {wiring:.3f}, "
@@ -100,8 +101,8 @@ def test_tg_mux_capacitance_against_hand_calculation():
 
     # Transmission gate channel, on A0b
     # With their gates at the rails MN3 and MP3 each conduct over VDD - Vt of the swing of A0b and
-    # take Cox W L there, the same form as a gate.
-    _, channel, _ = gate_charges((0.50, 0.74))
+    # take Cox W L there. They have the data inverter's widths, so the term equals its gate charge.
+    channel = intrinsic
     loaded = estimate + channel
     print(f"transmission gate channel {channel:.3f} fF; were it on A0 the estimate would be {loaded:.3f} fF "
           f"and the characterised value {simulated / loaded:.2f} of it, bound 0.60 to 1.25")
@@ -118,6 +119,7 @@ def test_tg_mux_capacitance_against_hand_calculation():
           f"with the channel {scaled_loaded:.3f} fF ({simulated / scaled_loaded:.3f})")
     assert 0.6 * estimate <= simulated <= 1.25 * estimate
     assert simulated == pytest.approx(scaled, rel=0.10)
+    assert simulated != pytest.approx(scaled_loaded, rel=0.10)
 
 
 def simulate(folder, deck, cell, measures, **fields):

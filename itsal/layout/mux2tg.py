@@ -1,12 +1,11 @@
 """Transmission-gate MUX2 layout"""
 
 from itsal import template as t
-from itsal.layout.draw import CONT, CONT_M1_END, CONT_POLY, Drawer
-from itsal.layout.mux2 import drain, source
+from itsal.layout.draw import CONT, CONT_ACTIV, CONT_M1_END, CONT_POLY, GATE_END, Drawer
+from itsal.layout.mux2 import DRAIN_N, DRAIN_P, GATE, WN, WP, drain, source
 
 SITES = {"sd": 11, "db": 12}
 FUNCTIONS = {"Y": "(!S & A0) | (S & A1)"}
-GATE = 0.13
 
 # Left island (output inverter) and the X contact of the left gate, per style
 LEFT = {
@@ -52,17 +51,18 @@ def build(name, style):
     width = cell.width
     cell.frame()
     left, column = LEFT[style], COLUMNS
-    gate_bottom, gate_top = t.N_BAND[0] - 0.18, t.P_BAND[1] + 0.18
+    gate_bottom, gate_top = t.N_BAND[0] - GATE_END, t.P_BAND[1] + GATE_END
 
     # Place diffusion, three islands per band
     islands = (
-        (0.0 if style == "sd" else left["edge_source"] - 0.07, left["Y"] + CONT + 0.07),
-        (left["X"] - 0.07, column["X"] + CONT + 0.07),
-        (column["Sb"] - 0.07, width if style == "sd" else column["edge_source"] + CONT + 0.07),
+        (0.0 if style == "sd" else left["edge_source"] - CONT_ACTIV, left["Y"] + CONT + CONT_ACTIV),
+        (left["X"] - CONT_ACTIV, column["X"] + CONT + CONT_ACTIV),
+        (column["Sb"] - CONT_ACTIV,
+         width if style == "sd" else column["edge_source"] + CONT + CONT_ACTIV),
     )
     for x1, x2 in islands:
-        cell.activ(x1, x2, "n", 0.50)
-        cell.activ(x1, x2, "p", 0.74)
+        cell.activ(x1, x2, "n", WN)
+        cell.activ(x1, x2, "p", WP)
 
     # Contact sources and drains
     for x in (left["edge_source"], column["source"], column["edge_source"]):
@@ -71,13 +71,13 @@ def build(name, style):
         drain(cell, x)
 
     # Run A0b left of its contacts, clear of the A0 pin
+    # Only the upper P contact is kept, so its Metal1 stays clear of the pin's top corner.
     x = column["A0b"]
-    cell.cont(x, 0.45)
-    cell.box("Metal1", x, 0.40, x + CONT, 0.66)
-    cell.cont(x, 3.17)
-    cell.box("Metal1", x, 3.12, x + CONT, 3.38)
+    for y in (DRAIN_N, DRAIN_P[1]):
+        cell.cont(x, y)
+        cell.box("Metal1", x, y - CONT_M1_END, x + CONT, y + CONT + CONT_M1_END)
     run = column["A0b_run"]
-    cell.box("Metal1", run, 0.40, run + CONT, 3.38)
+    cell.box("Metal1", run, DRAIN_N - CONT_M1_END, run + CONT, DRAIN_P[1] + CONT + CONT_M1_END)
 
     # Draw the inverter gates on both edge islands
     for x in (left["output_gate"], column["S"]):

@@ -8,6 +8,8 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
+from itsal.build import cell_names
+
 DIGITS = 6
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGY_TABLES = (("rise_power", "rise_energy"), ("fall_power", "fall_energy"))
@@ -662,17 +664,14 @@ def main(argv=None):
         description="Compare a Liberty library with the characterisation results it was written from.",
     )
     parser.add_argument("cells", nargs="*", metavar="CELL",
-                        help="cells the library must hold (default: every folder under cells/)")
+                        help="cells the library must hold (default: every cell with a generator under cells/)")
     parser.add_argument("--char", required=True, help="folder of the characterisation results")
     parser.add_argument("--lib", required=True, help="Liberty file to check")
     parser.add_argument("--corner", required=True, help="corner name of the library")
     args = parser.parse_args(argv)
 
-    # Take the cell list as the Makefile does
-    cells = args.cells
-    if not cells:
-        folder = Path("cells")
-        cells = sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    # Take the library's cell list
+    cells = args.cells or cell_names()
 
     try:
         report = check_library(args.char, args.lib, args.corner, cells)
