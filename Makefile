@@ -2,12 +2,13 @@
 
 PYTHON ?= $(shell if [ -x .venv/bin/python ]; then echo .venv/bin/python; elif [ -n "$$PYTHON_EXE" ]; then echo $$PYTHON_EXE; else echo python3; fi)
 CONFIG := signoff/itsal.toml
-CELLS := $(notdir $(wildcard cells/*))
+# Cells with a layout generator; a cell with a schematic only waits for its layout
+CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.py))))
 REFERENCE := sg13g2_mux2_1
 CORNERS := typ_0p80V_25C slow_0p72V_m40C
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layouts lef extract char liberty libraries verilog datasheets platform block access views study unit test signoff clean
+.PHONY: all layouts lef extract char liberty libraries verilog datasheets platform block access views study scl-loads scl-spec unit test signoff clean
 
 all: layouts lef liberty verilog datasheets block access
 
@@ -74,6 +75,13 @@ views: all
 
 study: char access
 	$(PYTHON) -m itsal.study.table --char build/char --block $(BLOCK) -o doc/study/table.rst
+
+# Source-coupled loads in a whole gate, and the table of the last signoff run's source-coupled rows
+scl-loads:
+	$(PYTHON) -m itsal.scl.loads -o doc/study/scl_loads.rst
+
+scl-spec:
+	$(PYTHON) -m itsal.scl.summary --run "signoff run $(CONFIG) on the schematics, $$(date -u +%F)" -o doc/study/scl_spec.rst
 
 unit: all
 	$(PYTHON) -m pytest

@@ -12,8 +12,10 @@ covering tests belong to parts that are not built yet. At present the library
 holds the row template, the first static cells (``itsal_inv_1``,
 ``itsal_tap_1``, ``itsal_tie_1``, ``itsal_mux2_sd_1`` and ``itsal_mux2_db_1``)
 with their characterised timing views, the fill cells and the routed block of
-every cell, and these go through ``signoff run``. Where a row's test comes with a later part, the
-table says so.
+every cell, and these go through ``signoff run``. The source-coupled cells
+exist as schematics, whose specification rows run in ``signoff run`` on the
+schematics (``doc/scl_design.rst``). Where a row's test comes with a later
+part, the table says so.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -40,8 +42,12 @@ table says so.
        cannot do this.
      - Swing specification rows for every source-coupled cell at both ends of
        the ``IREF`` range, at −40 °C and 125 °C, with mismatch samples, and a
-       bench of four chained ``itsal_bufscl_1`` stages. Not in place yet,
-       comes with the source-coupled cells and the bias cell.
+       bench of four chained ``itsal_bufscl_1`` stages. In place on the
+       schematics with an ideal replica loop: the rows ``scl_swing_min`` and
+       ``scl_swing_max`` of the bench ``scl_gate`` and the chain rows of
+       ``scl_chain``, and the plain-load bench
+       ``benches/scl_loads/plain.sp``. The multiplexer's least swing misses
+       its bound and is listed in ``signoff/pending``.
    * - 2
      - The planned 7 ns per stage held for the rising output only. The
        falling output needed 15 to 40 ns into 5 fF at 100 nA, and its 20 to
@@ -136,8 +142,9 @@ Second review
 -------------
 
 A second review of the source-coupled load and the replica bias found two more
-cases. Both concern parts that are not built yet, so each stays open until its
-part exists, and the part must follow the rule in the last column.
+cases, and a review of the rewritten source-coupled section found three more
+(rows 11 to 13). The source-coupled gates now exist as schematics, and the
+benches named in the last column cover each case on them.
 
 .. list-table:: Findings of the second review
    :header-rows: 1
@@ -147,19 +154,20 @@ part exists, and the part must follow the rule in the last column.
      - Failing case
      - Severity
      - Status
-     - Rule for the part
+     - Rule for the part and covering bench
    * - 9
      - The diode clamp cannot hold a 0.20 V swing at both −40 °C and 125 °C.
        At fixed current the voltage of a MOS diode drops by about 1 mV/K, or
        about 165 mV over that range. A clamp sized at one temperature is
        therefore either off at the other or carries the whole tail.
      - high
-     - Open. The part is not built yet and is listed in ``signoff/pending``.
-     - The source-coupled load and the bias must hold the stated swing at
-       both temperatures, at both ends of the ``IREF`` range and under
-       mismatch, and simulation must show this before any source-coupled
-       layout is drawn. The first candidate is a long, narrow PMOS load that
-       ``VBP`` holds in triode.
+     - Held. The clamp load is rejected, and the chosen load is a PMOS with
+       its bulk on its drain.
+     - The load must hold the stated swing at both temperatures, both
+       ``IREF`` ends and under mismatch before any layout is drawn.
+       ``benches/scl_loads/clamp.sp`` keeps the clamp as a failing case
+       (``tests/test_scl_loads.py``), and the swing rows of ``scl_gate`` and
+       ``scl_chain`` cover the chosen load.
    * - 10
      - The replica sets the load for half of the current that a real gate
        steers into it. The replica carries one tail half, while the
@@ -167,10 +175,46 @@ part exists, and the part must follow the rule in the last column.
        therefore reads ``VDD − VSW``, but the low output of a real gate falls
        below that.
      - high
-     - Open. The part is not built yet and is listed in ``signoff/pending``.
+     - Held. Open until the bias cell exists, and listed in
+       ``signoff/pending``.
      - The replica carries the complete tail current into one full load. The
        replica swing error is measured at the low output of a real gate, not
-       at the replica node.
+       at the replica node. The benches' replica is already a whole
+       ``itsal_mux2scl_sd_1`` with both tail halves, and every swing is read
+       at a real gate's outputs. The replica-error row comes with the bias
+       cell.
+   * - 11
+     - A long, narrow PMOS held in triode by ``VBP`` acts as a resistor over
+       only about 1.4:1 of current, and its low end needs ``VBP`` near 0 V.
+     - high
+     - Held, with a different end. In a whole gate the loop runs out of
+       ``VBP`` at the high end of the current range: from 500 nA for a
+       0.15/4 load and from 100 nA for a 0.15/20 load.
+     - Rejected. ``benches/scl_loads/triode.sp`` and ``triode_long.sp``
+       keep it as a failing case.
+   * - 12
+     - The symmetric load's diode is far below threshold at a 0.2 V swing,
+       so it does not track ``VBP`` cold and limits the swing hot, and the
+       replica node's resistance spreads too far for one compensation.
+     - high
+     - Held. An equal diode carries almost nothing and the load acts as the
+       plain one. A diode widened to 20/0.20 takes all the current hot and
+       pins ``VBP`` at VDD at 20 and 100 nA.
+     - Rejected. ``benches/scl_loads/symmetric.sp`` and
+       ``symmetric_wide.sp`` keep it as a failing case. The phase-margin
+       part comes with the bias cell.
+   * - 13
+     - The stack-headroom rule had no solution as written and tested the
+       wrong devices. With both levels on, the upper and lower V_DS add up
+       to the lower pair's V_GS less ``VSW``.
+     - high
+     - Held. Nominal devices keep 3 U_T at ss and 125 °C, but select-pair
+       mismatch takes the select device to 2.03 U_T and the data device to
+       2.96 U_T there, and further at tt and 125 °C.
+     - Every conducting device keeps V_DS ≥ 3 U_T, the upper pair at the
+       low output included. The rows ``scl_headroom_tail``,
+       ``scl_headroom_select`` and ``scl_headroom_data`` of ``scl_gate``
+       cover it, and the misses are listed in ``signoff/pending``.
 
 At the ss corner and 0.72 V, the bench ``benches/clamp_temperature.sp``
 measures a source-gate voltage of 0.430, 0.461, 0.489 and 0.590 V at −40 °C

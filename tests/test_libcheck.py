@@ -25,7 +25,7 @@ CASE_LIBRARY = f"itsal_{SLOW}.lib"
 CASE_CELLS = ["itsal_inv_1", "itsal_mux2_sd_1", "itsal_tap_1", "itsal_tie_1"]
 
 # The cell list of make liberty; the kit reference is characterised but never written
-CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if path.is_dir())
+CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if (path / f"{path.name}.py").is_file())
 REFERENCE = "sg13g2_mux2_1"
 CORNERS = liberty.corner_names(LIMITS)
 

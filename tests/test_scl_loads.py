@@ -128,7 +128,7 @@ def test_error_line_raises():
 def test_compose_puts_the_condition_after_the_title():
     run = Run(LOADS["plain"], HOT, "500n", 1.05)
     text = loads.compose("* title\nbody\n", run)
-    assert text.splitlines() == ["* title", ".param vdd=0.72", ".param iref=500n", ".param vsw=0.17",
+    assert text.splitlines() == ["* title", ".param vdd=0.72", ".param iref=500n", ".param vsw=0.2",
                                  ".param tailscale=1.05", ".lib cornerMOSlv.lib mos_ss", ".temp 125",
                                  "body"]
 

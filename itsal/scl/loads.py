@@ -22,10 +22,10 @@ BENCHES = ROOT / "benches" / "scl_loads"
 OUTPUT = ROOT / "doc" / "study" / "scl_loads.rst"
 
 # study conditions
-VSW = 0.17
+VSW = 0.2
 SCALES = (0.95, 1.0, 1.05)
 CURRENTS = ("20n", "100n", "500n", "1u")
-SWING_BAND = (150.0, 210.0)
+SWING_BAND = (165.0, 240.0)
 
 # two runs at a time, one ngspice thread each
 WORKERS = 2
