@@ -267,7 +267,9 @@ Run counts
      - ``make test``
 
 The three ``signoff`` benches take 92 s on 8 cores in the spec check of the
-``signoff run`` behind ``doc/study/scl_spec.rst``. ``tests/test_scl_summary.py``
+``signoff run`` behind ``doc/study/scl_spec.rst``. A ``signoff run --only spec``
+of the same rows took 89 s and 9.5 CPU-minutes, so about 5 minutes on the 2
+cores of CI. ``tests/test_scl_summary.py``
 holds their run count to 1,000 per ``signoff run``.
 
 Second opinions

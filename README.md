@@ -45,7 +45,7 @@ make test     # the same build, the unit tests, then signoff run signoff/itsal.t
 
 `signoff` is the project's sign-off tool and is not part of this repository. It is configured by `signoff/itsal.toml`, which includes the locked corners in `signoff/itsal.limits.toml`. The check is signed off only when the last line of `signoff run signoff/itsal.toml` reads `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that list is printed at the end of every CI run.
 
-The whole `signoff run` of commit e77aec2 took 15 s of wall time (68 CPU-seconds) on an 8-core machine for the cells above and the routed block, and the whole `.ci/run` of that commit on a clean clone took 96 s there.
+The whole `signoff run` of commit e77aec2 took 15 s of wall time (68 CPU-seconds) on an 8-core machine for the cells above and the routed block, and the whole `.ci/run` of that commit on a clean clone took 96 s there. With the source-coupled rows on the schematics (600 ngspice runs, `doc/scl_design.rst`), the clean-clone `.ci/run` of commit f5e0e51 took 166 s there, 87 s of it in the `spec` check.
 
 ## Timing views
 
