@@ -161,7 +161,11 @@ loads the fourth with a fifth stage and every output with 2 fF of wire. A
 stage's delay is the mean of stages 2 to 4 on the slower edge, and its energy is
 VDD times one stage's measured ``I_SS`` times that delay.
 
-Nominal devices meet every headroom row at ss and 125 °C. The misses come
+The loads need no row of their own, because each conducting load's V_SD is
+the swing. The least swing seen, 140.9 mV, is 4.1 U_T at 125 °C.
+
+Without mismatch the load run keeps at least 3.4 U_T on the select and data
+devices at ss and 125 °C at 100 nA and 500 nA. The misses come
 from mismatch in the 0.30/0.13 select pair, whose offset is about 20 mV
 (1 σ). The same offset makes the select pair leak tail current into the
 unselected data pair, which feeds the high output. This costs most of the

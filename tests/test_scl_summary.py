@@ -35,6 +35,12 @@ figure = "steer.span"
 max = 165
 at = {temp = [125]}
 corners = ["slow"]
+
+[[spec]]
+name = "scl_delay"
+figure = "chain.delay"
+max = 100
+samples = 5
 """
 
 
@@ -59,14 +65,16 @@ def test_run_count_of_the_project():
 
 def test_rows_on_one_bench_share_their_runs(tmp_path):
     runs = summary.bench_runs(config_file(tmp_path))
-    assert runs == {"gate": 2 * 4 * 3, "steer": 1}
+    # Sampled rows without corners run at the typical corner only
+    assert runs == {"gate": 1 * 4 * 3, "steer": 1, "chain": 5}
 
 
 @pytest.mark.parametrize("order", [(149.9, 160.0), (160.0, 149.9)])
 def test_least_value_marks_a_miss_in_either_order(tmp_path, order):
     lines = [f"scl_low,typ iref=100n temp=-40 sample {index + 1},{value},mV,schematic" for index, value in enumerate(order)]
     lines += ["scl_high,typ iref=100n temp=-40 sample 1,200,mV,schematic",
-              "scl_steer,slow temp=125 sample 1,150,mV,schematic"]
+              "scl_steer,slow temp=125 sample 1,150,mV,schematic",
+              "scl_delay,typ sample 1,50,ns,schematic"]
     body = summary.write_table(config_file(tmp_path), values_file(tmp_path, lines), "a test", tmp_path / "out.rst")
     low = [line for line in body if line[0] == "scl_low"]
     assert low[0][6] == "150" and low[0][7] == "160" and low[0][8].endswith("*")
@@ -76,10 +84,11 @@ def test_value_just_inside_is_not_marked(tmp_path):
     lines = ["scl_low,typ iref=100n temp=-40 sample 1,150.0,mV,schematic",
              "scl_high,typ iref=100n temp=-40 sample 1,240.0,mV,schematic",
              "scl_high,typ iref=100n temp=-40 sample 2,240.1,mV,schematic",
-             "scl_steer,slow temp=125 sample 1,165,mV,schematic"]
+             "scl_steer,slow temp=125 sample 1,165,mV,schematic",
+             "scl_delay,typ sample 1,100,ns,schematic"]
     body = summary.write_table(config_file(tmp_path), values_file(tmp_path, lines), "a test", tmp_path / "out.rst")
     marks = {line[0]: line[8].endswith("*") for line in body}
-    assert marks == {"scl_low": False, "scl_high": True, "scl_steer": False}
+    assert marks == {"scl_low": False, "scl_high": True, "scl_steer": False, "scl_delay": False}
 
 
 def test_garbled_value_fails(tmp_path):

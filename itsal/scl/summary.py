@@ -45,11 +45,6 @@ def bound_text(row):
     return f"≤ {row['max']:g}"
 
 
-def worst(row, values):
-    # Report the side that the bound judges, the lower end for a least bound.
-    return min(values) if "min" in row else max(values)
-
-
 def write_table(config, values_path, run, out):
     rows = read_rows(config)
     values = read_values(values_path)
@@ -93,7 +88,6 @@ def main(argv=None):
     return 0
 
 
-
 def bench_runs(config):
     """Count the simulations of each bench in one signoff run, one per condition and sample that a row asks for."""
     with open(config, "rb") as handle:
@@ -104,7 +98,8 @@ def bench_runs(config):
     conditions = {}
     for row in data.get("spec", []):
         bench = row["figure"].split(".", 1)[0]
-        names = row.get("corners", corners)
+        # Samples run at the typical corner alone unless the row names its corners.
+        names = row.get("corners", corners[:1] if row.get("samples") else corners)
         combinations = 1
         for values in row.get("at", {}).values():
             combinations *= len(values) if isinstance(values, list) else 1
