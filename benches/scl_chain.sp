@@ -1,33 +1,30 @@
-* Four itsal_bufscl_1 stages in a chain: delay, energy and restored swing
+* Four itsal_bufscl_1 stages in a chain: delay, energy and restored swing, with the bias cell
 .param vsw=0.2
-.param vtarget={vdd - vsw}
 .param period={2000n*100n/iref}
 
-* Select low level and bias diode, as the cells are drawn. The sizing study
-* overrides these lines for its candidates.
-.param slo=0
-.param tailw=4u
-.param taill=6u
-.param tailng=4
-
-* supply and reference current
+* Bias fixture: the bias cell with VREF at VDD - VSW, its own supply for its
+* current, and the stated capacitance of a block's VBN and VBP stripes. IREF
+* comes from a PMOS mirror at VDD, as a block's reference delivers it, and is
+* measured where it enters the cell (VIN).
+.param cline=2p
 VDD vdd 0 {vdd}
-IREF vdd vbn {iref}
-XD0 vbn vbn 0 0 sg13_lv_nmos w={tailw} l={taill} ng={tailng}
-XD1 vbn vbn 0 0 sg13_lv_nmos w={tailw} l={taill} ng={tailng}
-
-* Replica: a whole gate with S and A1 high. The controlled source stands in for
-* the bias amplifier and holds the replica's low output at VDD - VSW.
-VHI hi 0 {vdd}
-VLO lo 0 {vdd - vsw}
-VSLO selo 0 {slo}
-XREP hi lo hi lo hi selo rep_y rep_yn vbn vbp vdd 0 itsal_mux2scl_sd_1
-BLOOP loop 0 V = vdd/2 + vdd/2*tanh(3000*(v(rep_yn) - vtarget))
-
-* Hold VBP in transients, because the load's gate-drain capacitance closes a
-* fast positive loop around a source with no pole of its own.
-RLOOP loop vbp 1g
-CLOOP vbp 0 1p
+IREF pg 0 {iref}
+XMP0 pg pg vdd vdd sg13_lv_pmos w=2u l=2u
+XMP1 ip pg vdd vdd sg13_lv_pmos w=2u l=2u
+CPG pg vdd 50f
+VIN ip iin 0
+VREF vref 0 {vdd - vsw}
+VDDB vddb 0 {vdd}
+XBIAS iin vref vbn vbp vddb 0 itsal_sclbias_1
+CSN vbn 0 {cline}
+CSP vbp 0 {cline}
+* a first guess for the operating point of every bias node; scl_start shows
+* that the bias cell has only one
+.nodeset v(vbn)=0.2 v(vbp)={vdd/2} v(iin)={vdd - vsw}
+.nodeset v(xbias.dn1)={vdd - 0.35} v(xbias.dn2)={vdd - 0.35} v(xbias.dp1)={vdd - 0.35}
+.nodeset v(xbias.dr2)={vdd - 0.35} v(xbias.sn)=0.2 v(xbias.sp)=0.2 v(xbias.sr)=0.2
+.nodeset v(xbias.nm)=0.25 v(xbias.sg)={vdd} v(xbias.rep)={vdd - vsw} v(xbias.ni)={vdd - 0.4}
+.nodeset v(xbias.nr)={vdd - 0.4} v(xbias.ti)=0.3 v(xbias.tr)=0.3
 
 * differential input at the swing's levels, one rise and one fall
 VA a0 0 PULSE({vdd - vsw} {vdd} {period/4} {period/50} {period/50} {period/2} {2*period})
@@ -49,8 +46,6 @@ C3N y3n 0 2f
 C4 y4 0 2f
 C4N y4n 0 2f
 
-.nodeset v(vbp)={vdd/2} v(loop)={vdd/2} v(rep_yn)={vdd - vsw}
-
 .tran {period/2000} {period}
 .csparam period={period}
 .csparam tfirst={0.1*period}
@@ -58,6 +53,10 @@ C4N y4n 0 2f
 .csparam tlow={0.74*period}
 
 .control
+* Where Newton's iterations miss the operating point, ngspice finds it by a
+* transient from 0 V, held for 2 ms, ten times the slowest start that scl_start
+* has measured
+optran 1 1 1 1u 2m 0
 option abstol=1e-15
 run
 let d1 = v(y1) - v(y1n)

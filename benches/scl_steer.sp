@@ -1,25 +1,39 @@
-* Source-coupled MUX2: input swing that steers 95 % of the tail current past a 3 sigma pair offset
+* Source-coupled MUX2: input swing that steers 95 % of the tail current past a 3 sigma pair offset, with the bias cell
 .param vsw=0.2
 .param common={vdd - vsw/2}
 
-* Data pair and bias diode, as the cells are drawn. The sizing study overrides
-* these lines for its candidates.
+* data pair, as the cells are drawn
 .param dataw=3
 .param datal=0.13
-.param tailw=4u
-.param taill=6u
-.param tailng=4
 
 * Input offset of the pair at three sigma, from the kit's lv NMOS threshold
 * mismatch of 3.9 mV um for each of its two devices. It is applied as a fixed
 * source, because thirty samples reach only about two sigma.
 .param offset3={3*sqrt(2)*3.9e-3/sqrt(dataw*datal)}
 
-* supply and reference current
+* Bias fixture: the bias cell with VREF at VDD - VSW, its own supply for its
+* current, and the stated capacitance of a block's VBN and VBP stripes. IREF
+* comes from a PMOS mirror at VDD, as a block's reference delivers it, and is
+* measured where it enters the cell (VIN).
+.param cline=2p
 VDD vdd 0 {vdd}
-IREF vdd vbn {iref}
-XD0 vbn vbn 0 0 sg13_lv_nmos w={tailw} l={taill} ng={tailng}
-XD1 vbn vbn 0 0 sg13_lv_nmos w={tailw} l={taill} ng={tailng}
+IREF pg 0 {iref}
+XMP0 pg pg vdd vdd sg13_lv_pmos w=2u l=2u
+XMP1 ip pg vdd vdd sg13_lv_pmos w=2u l=2u
+CPG pg vdd 50f
+VIN ip iin 0
+VREF vref 0 {vdd - vsw}
+VDDB vddb 0 {vdd}
+XBIAS iin vref vbn vbp vddb 0 itsal_sclbias_1
+CSN vbn 0 {cline}
+CSP vbp 0 {cline}
+* a first guess for the operating point of every bias node; scl_start shows
+* that the bias cell has only one
+.nodeset v(vbn)=0.2 v(vbp)={vdd/2} v(iin)={vdd - vsw}
+.nodeset v(xbias.dn1)={vdd - 0.35} v(xbias.dn2)={vdd - 0.35} v(xbias.dp1)={vdd - 0.35}
+.nodeset v(xbias.dr2)={vdd - 0.35} v(xbias.sn)=0.2 v(xbias.sp)=0.2 v(xbias.sr)=0.2
+.nodeset v(xbias.nm)=0.25 v(xbias.sg)={vdd} v(xbias.rep)={vdd - vsw} v(xbias.ni)={vdd - 0.4}
+.nodeset v(xbias.nr)={vdd - 0.4} v(xbias.ti)=0.3 v(xbias.tr)=0.3
 
 * data levels
 VHI hi 0 {vdd}
@@ -40,6 +54,10 @@ BUT ut 0 V = 8.617333e-5*(temper + 273.15)
 .csparam offset3={offset3}
 
 .control
+* Where Newton's iterations miss the operating point, ngspice finds it by a
+* transient from 0 V, held for 2 ms, ten times the slowest start that scl_start
+* has measured
+optran 1 1 1 1u 2m 0
 option abstol=1e-15
 
 * sweep with no offset, then with the offset in each sign

@@ -178,14 +178,13 @@ benches named in the last column cover each case on them.
        therefore reads ``VDD − VSW``, but the low output of a real gate falls
        below that.
      - high
-     - Held. Open until the bias cell exists, and listed in
-       ``signoff/pending``.
-     - The replica carries the complete tail current into one full load. The
-       replica swing error is measured at the low output of a real gate, not
-       at the replica node. The benches' replica is already a whole
-       ``itsal_mux2scl_sd_1`` with both tail halves, and every swing is read
-       at a real gate's outputs. The replica-error row comes with the bias
-       cell.
+     - Held. The bias cell's replica carries both tail halves, the switch and
+       one data device fully on into one full load.
+     - ``scl_replica_error_low`` and ``scl_replica_error_high`` (bench
+       ``scl_gate``) read the low output of a real ``itsal_mux2scl_sd_1``
+       driven by the bias cell, at both corners, both temperatures and both
+       ``IREF`` ends with 30 samples: −33.1 to 34.1 mV against −35 to 40 mV,
+       met on the schematic.
    * - 11
      - A long, narrow PMOS held in triode by ``VBP`` acts as a resistor over
        only about 1.4:1 of current, and its low end needs ``VBP`` near 0 V.
@@ -204,8 +203,11 @@ benches named in the last column cover each case on them.
        plain one. A diode widened to 20/0.20 takes all the current hot and
        pins ``VBP`` at VDD at 20 and 100 nA.
      - Rejected. ``benches/scl_loads/symmetric.sp`` and
-       ``symmetric_wide.sp`` keep it as a failing case. The phase-margin
-       part comes with the bias cell.
+       ``symmetric_wide.sp`` keep it as a failing case. ``scl_pm_vbn`` and
+       ``scl_pm_vbp`` (bench ``scl_loop``) hold each bias loop to 60° at both
+       corners, both temperatures, both ``IREF`` ends and 0 and 2 pF of
+       stripe with the chosen bulk-drain load: least 84.4° and 65.6°, met on
+       the schematic.
    * - 13
      - The stack-headroom rule had no solution as written and tested the
        wrong devices. With both levels on, the upper and lower V_DS add up
@@ -297,9 +299,9 @@ comes with a later part, the row says so.
      - high
      - The reference device of the bias cell carries ``IREF`` at the tail
        voltage of a gate.
-     - The rows ``scl_iss_low`` and ``scl_iss_high`` with the real bias cell,
-       which come with the bias cell. Until then the benches keep a diode
-       reference, and the misses are listed in ``signoff/pending``.
+     - ``scl_iss_low`` and ``scl_iss_high`` (bench ``scl_gate``) with the
+       bias cell at every condition and sample: 0.896 to 1.086 ``IREF``
+       against 0.85 to 1.15, met on the schematic.
    * - 17
      - A pending row can hide a regression. Halving the tail widths of
        ``itsal_bufscl_1`` moved the pending swing row from 140.9 to 88 mV and

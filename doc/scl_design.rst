@@ -6,9 +6,9 @@ in weak inversion into two PMOS loads, so each output swings between VDD and
 VDD − VSW. The gate has one level of data pairs. Under them, NMOS switches
 whose gates take full-swing static levels connect the tail to the selected
 pair. The circuit was chosen in ngspice on the kit's models before any of it
-is drawn. The bias in these benches is an ideal replica loop, so each gate is
-judged on its own. The real bias cell ``itsal_sclbias_1`` replaces the loop
-later and is not part of this note.
+is drawn. The sizing study judged each gate with an ideal replica loop; the
+``signoff`` benches now bias every gate from the bias cell ``itsal_sclbias_1``,
+which this note describes too.
 
 Circuit
 -------
@@ -77,13 +77,13 @@ from that well's edge, so the sketch keeps 2.11 µm.
 Bias and swing
 --------------
 
-``VBN`` comes from ``IREF`` in a diode of the same two halves as the tail, so
-``I_SS`` equals ``IREF`` when the tail and the diode see the same V_DS. The
-replica is a whole ``itsal_mux2scl_sd_1`` with S and A1 high. A controlled
-source holds the replica's low output at VDD − 0.20 V by setting ``VBP`` at
-every corner and temperature. Its output goes to ``VBP`` through a 1 GΩ, 1 pF
-filter, because the load's gate-drain capacitance otherwise closes a fast
-positive loop in a transient.
+Every ``signoff`` bench of the source-coupled gates now takes ``VBN`` and
+``VBP`` from the bias cell ``itsal_sclbias_1`` (next section), with 2 pF of
+stripe on each line. The cell holds a replica's output at ``VREF``, which a
+bench sets at VDD − 0.20 V. The sizing study and its benches in
+``benches/ideal`` still use the ideal loop that came before the bias cell: a
+diode of the two tail halves for ``VBN`` and a controlled source that holds a
+replica multiplexer's low output at VDD − 0.20 V.
 
 .. list-table:: Operating window
    :header-rows: 1
@@ -104,20 +104,276 @@ n·U_T·ln 19 plus the pair's input offset. Thirty samples reach only about two
 standard deviations, so the bench ``scl_steer`` adds a fixed offset of three
 standard deviations in both signs and takes the worse one. The kit gives each
 lv NMOS a threshold mismatch of 3.9 mV·µm, so a 3.00/0.13 pair has an offset
-of 8.83 mV (1 σ) and the bench adds 26.5 mV. The span is 121.3 mV without the
-offset and 147.8 mV with it at ss, 125 °C and 100 nA. The worst span is
-161.8 mV at tt, 125 °C and 1 µA, where the pair nears moderate inversion. The
-slope factor n is 1.20 at ss, 125 °C and 100 nA.
+of 8.83 mV (1 σ) and the bench adds 26.5 mV. With the bias cell the span is
+120.6 mV without the offset and 147.1 mV with it at ss, 125 °C and 100 nA. The
+worst span is 161.4 mV at tt, 125 °C and 1 µA, where the pair nears moderate
+inversion. The slope factor n is 1.19 at ss, 125 °C and 100 nA.
+
+Bias cell
+---------
+
+``itsal_sclbias_1`` takes the reference current ``IREF`` and a reference
+voltage ``VREF`` at VDD − ``VSW``, and drives ``VBN`` and ``VBP``. Its
+schematic is ``cells/itsal_sclbias_1/itsal_sclbias_1.cdl``. Its layout does
+not exist yet, so every row below holds the schematic.
+
+Why a VREF pin
+~~~~~~~~~~~~~~
+
+The swing target must not follow VDD, temperature or ``IREF``. ``IREF`` spans
+10:1 by choice, so a resistor on a copy of it cannot make the target. A
+divider of VDD makes it follow VDD: 0.80 V at tt against 0.72 V at ss, a ratio
+of 1.111. The swings of the ideal-loop run spread from 16.0 % below to 14.5 %
+above their 200 mV target (168.1 to 229.1 mV, samples at both corners). A
+divider would need 165/0.840 = 196.4 mV at 0.72 V for the least swing and
+240/(1.111 × 1.145) = 188.6 mV at 0.72 V for the greatest, so no ratio fits.
+This is arithmetic from that run's spread; no divider was simulated. The cell
+therefore takes the target on a pin, as it takes ``IREF``, and the row
+``plan:scl:bias_vref_pin`` in ``signoff/pending`` records that the block must
+bring it in.
+
+Circuit
+~~~~~~~
+
+.. list-table:: Devices (W/L in µm, lv devices unless marked hv)
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Size
+     - Role
+   * - reference stack
+     - MDI, MSI, MTI0, MTI1
+     - 3.00/0.13 ng 3, 0.50/0.13, 4.00/6.00 ng 4 (two)
+     - ``IREF`` flows through a copy of a gate's conducting path: data
+       device and switch with their gates on VDD, both tail halves on
+       ``VBN``. The reference tail therefore carries ``IREF`` at a gate's
+       tail voltage.
+   * - replica
+     - MLR, MDR, MSR, MTR0, MTR1
+     - load 2.00/2.00 ng 2, bulk on drain; the rest as the reference stack
+     - one full load over the same conducting path, so it carries the whole
+       ``I_SS``
+   * - ``IREF`` node termination
+     - MAR1, MAR2, MART, MARP1, MARP2
+     - pair 0.30/4.00, tail 1.00/6.00, mirror 1.00/2.00
+     - a pair whose output is its own input sets 1/gm to ``VREF`` at the
+       ``IREF`` node, so that node is not a second integrator
+   * - ``VBN`` integrator
+     - MAN1, MAN2, MANT, MANP1, MANP2, MNO, MNQ, MNM, MNS
+     - pair 0.30/4.00, tail 2.00/6.00, mirrors 2.00/1.00 into 0.50/1.00
+     - compares the ``IREF`` node with ``VREF``; its two sides, each
+       mirrored at a quarter, charge and discharge ``VBN``. ``VBN`` has no
+       other DC path, so the loop settles only where the reference stack
+       carries ``IREF``.
+   * - ``VBP`` amplifier
+     - MAP1, MAP2, MAPT, MAPP1, MAPP2
+     - pair 0.15/8.00, tail 2.00/6.00 ng 2, mirror 2.00/4.00
+     - holds the replica's output at ``VREF``; its output is ``VBP``
+   * - start-up
+     - MS3, MSP, MS2, MS1, MSL0 to MSL5
+     - MS3 0.50/6.00, mirror 0.50/1.00 into 8.00/1.00 ng 2, MS1 0.15/1.00,
+       six hv 0.15/10.00 in series
+     - MS3 carries ``IREF``/16 whenever ``VBN`` is right, and its mirror
+       holds SG at VDD so MS1 is off; with no current in MS3 the hv devices
+       pull SG low and MS1 charges ``VBN``
+
+Both amplifiers take their tails from ``VBN``, so their currents follow
+``IREF`` and the loops' poles move together over the range. No capacitor is
+drawn: ``VBN``'s own capacitance (the tails of the cell and of every gate, and
+the stripe) is the ``VBN`` loop's dominant pole, and ``VBP``'s is the ``VBP``
+loop's.
+
+Stripe capacitance
+~~~~~~~~~~~~~~~~~~
+
+The stated range is 0 to 2 pF on each of ``VBN`` and ``VBP``, besides the
+pins of the gates in the bench (one of each source-coupled cell). A bias
+track is Metal2, 0.20 µm wide. The kit's Magic extraction gives Metal2
+18.18 aF/µm² to substrate and 34.80 aF/µm per edge, 73 aF/µm for the track;
+with Metal1 below and the Metal2 beside it, this note takes 0.2 fF/µm as the
+upper bound. 2 pF is then 10 mm of stripe per net, for example 50 rows of
+200 µm. The rows ``scl_pm_vbn``, ``scl_pm_vbp``, ``scl_settle_vbn`` and
+``scl_settle_vbp`` run at 0 and 2 pF.
+
+Loop measurement
+~~~~~~~~~~~~~~~~
+
+Both loops close inside the cell, so ``scl_loop`` measures each from the
+closed loop. An ``IREF`` signal sums with the reference stack's current at
+the ``IREF`` node, so a copy of the reference stack on ``VBN`` with its drain
+held at ``VREF`` carries T/(1 + T) of it, where T is the ``VBN`` loop's gain;
+the bench takes T = H/(1 − H) and reads the phase where \|T\| = 1. A
+``VREF`` signal reaches the replica's output through the ``VBP`` loop as
+T/(1 + T) in the same way. For the ``VBP`` loop this holds only as far as the
+``VBP`` amplifier passes both its inputs alike: its mirror pole sits on the
+replica's side alone. The step overshoot below checks it at the least margin.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from the ``signoff run`` on the schematics of the commit
+that closes the bias cell's issue; ``tests/cases/held/real.json`` keeps that
+run's figures.
+
+.. list-table:: Bias cell rows
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Bound
+     - At 100 nA
+     - At 1 µA
+     - Status
+   * - ``scl_pm_vbn``
+     - ``scl_loop``
+     - ≥ 60°
+     - 84.4 to 90.3°
+     - 87.2 to 89.2°
+     - met
+   * - ``scl_pm_vbp``
+     - ``scl_loop``
+     - ≥ 60°
+     - 70.0 to 88.3°
+     - 65.6 to 99.0°
+     - met
+   * - ``scl_settle_vbn``
+     - ``scl_loop``
+     - ≤ 100 µs after a 20 % ``IREF`` step
+     - 0.98 to 9.57 µs
+     - 0.52 to 3.62 µs
+     - met
+   * - ``scl_settle_vbp``
+     - ``scl_loop``
+     - ≤ 100 µs
+     - 0.70 to 15.5 µs
+     - 0.43 to 5.59 µs
+     - met
+   * - ``scl_replica_error_low``, ``scl_replica_error_high``
+     - ``scl_gate``
+     - −35 to 40 mV
+     - −19.7 to 34.1 mV
+     - −33.1 to 30.1 mV
+     - met
+   * - ``scl_bias_current``
+     - ``scl_gate``
+     - ≤ 2 ``IREF``
+     - 1.83 to 1.88
+     - 1.73 to 1.77
+     - met
+   * - ``scl_start_current``
+     - ``scl_start``
+     - ≤ 1 %
+     - ≤ 0.0048 %
+     - ≤ 0.0009 %
+     - met
+   * - ``scl_start_low``
+     - ``scl_start``
+     - ≤ 1 mV
+     - ≤ 0.0015 mV
+     - ≤ 0.0003 mV
+     - met
+   * - ``scl_start_time``
+     - ``scl_start``
+     - ≤ 500 µs
+     - 15.1 to 37.7 µs
+     - 3.9 to 52.1 µs
+     - met
+   * - ``scl_one_solution``
+     - ``scl_start``
+     - ≤ 1 %
+     - ≤ 0.0047 %
+     - ≤ 0.0028 %
+     - met
+
+The least ``VBN`` margin is 84.4° at tt, −40 °C, 100 nA with no stripe; the
+least ``VBP`` margin is 65.6° at ss, −40 °C, 1 µA with no stripe. The largest
+replica error is −33.1 mV (ss, −40 °C, 1 µA, a mismatch sample). The bias
+cell draws 1.73 to 1.88 ``IREF`` from VDD besides ``IREF`` itself.
+
+``scl_start`` feeds ``IREF`` from a PMOS mirror at VDD, as a block's reference
+delivers it, so the ``IREF`` node cannot rise above VDD. It starts the cell
+once from every node at VDD and once from every node at 0 V, and compares
+both ends with the operating point after it has been held for the same time.
+It then sweeps VDD from 0 V up to the corner's supply and back, and ``IREF``
+from 0 up and back, and takes the largest difference of a tail copy's current
+between the two directions, over VDD from 0.9 of the supply and ``IREF`` from
+100 nA (``scl_one_solution``), and over the whole sweeps (the stretch row
+``scl_one_solution_whole_sweep``). Inside the operating range the two
+directions agree within 0.0047 % of ``IREF``. Over the whole sweeps they
+differ by 95.7 % at ss, −40 °C, 100 nA: below the operating range, at a low
+VDD where MS1 cannot yet turn on, the cell holds either state. That row is
+printed and gates nothing.
+
+Every bench's ``.control`` block sets ``optran 1 1 1 1u 2m 0``: where
+Newton's iterations, gmin stepping and source stepping all fail, ngspice finds
+the operating point by a transient of 2 ms, ten times the slowest start that
+``scl_start`` measured. Many runs with mismatch need it. With 300 µs some of
+these transients had not settled: the DC sweeps of ``scl_start`` then differed
+by 93.8 % at ss, −40 °C, 1 µA, and a second-opinion run landed at 2.5 nA of
+``I_SS``. With the ideal ``IREF`` source of the first drafts that transient
+drove the ``IREF`` node far above VDD and failed, so every bench now takes
+``IREF`` from the PMOS mirror and measures it where it enters the cell.
+
+Rejected bias candidates
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each is kept in ``benches/bias_candidates``. The runs that rejected them came
+from scratch scripts that are not in the repository
+(``plan:scl:bias_search_table``).
+
+.. list-table:: Rejected candidates
+   :header-rows: 1
+
+   * - Candidate
+     - What it was
+     - Why it was rejected
+   * - v1
+     - amplifier with a mirror load driving a PMOS into a ``VBN`` diode,
+       1 pF from the ``IREF`` node to the amplifier's output
+     - the ``VBN`` loop's gain crossed 1 near 1.6 MHz with its phase past
+       −180° (tt, −40 °C, 100 nA, 1 pF): the capacitor's feed-forward turns
+       the loop round above gm/C of the amplifier
+   * - v2
+     - one side of a pair mirrored into a ``VBN`` diode, 2 pF on the
+       ``IREF`` node
+     - the pair's tail on ``VBN`` makes a local loop of gain near 1 with the
+       diode; margins of −23 to 17°
+   * - v3
+     - v1 with a short ``VBN`` diode, 2 to 4 pF and a 1 to 4 MΩ series
+       resistor
+     - margins of −158 to 135° with crossings of 0.2 to 10 MHz
+   * - v5
+     - the chosen loops, start-up by one hv 0.15/10 from VDD to ``VBN``
+       with its gate on the ``IREF`` node
+     - it leaks 3.6 nA into ``VBN`` at tt, 125 °C, more than the integrator
+       sinks at 100 nA: ``I_SS`` 1.077 ``IREF``
+   * - v6
+     - v5 with two such devices in series
+     - with ``IREF`` from a PMOS mirror the ``IREF`` node stops at VDD and
+       the cell does not start: 57 pA in the tail copy after 2 ms at ss,
+       −40 °C, 100 nA
+   * - v7
+     - an hv device on VDD under the integrator's tail, no start-up branch
+     - a second operating point with ``VBN`` at 3 to 15 mV at −40 °C
+   * - v8
+     - start-up sensing the integrator's ``VREF`` side (MS2 four times its
+       diode, two hv devices)
+     - at tt, 125 °C, 100 nA the hv devices beat MS2, MS1 conducts, the bias
+       current reaches 2.18 ``IREF`` and the ``VBN`` margin 22° with no
+       stripe; with MS2 at one time and four hv devices SG sat at 0.57 V,
+       the margin fell to −50° and the current rose to 2.26 ``IREF``
 
 Results
 -------
 
 Every row below runs on the schematics at both locked corners, at −40 °C and
-125 °C, at 100 nA and 1 µA, with 30 mismatch samples at each condition. The
-steering row runs at 125 °C on nominal devices with its fixed offset.
-Source-coupled specification table lists each row's least and greatest value
-at every condition. The figures here come from the ``signoff run`` of the
-commit that chose this sizing.
+125 °C, at 100 nA and 1 µA, with 30 mismatch samples at each condition, with
+the bias cell driving ``VBN`` and ``VBP``. The steering row runs at 125 °C on
+nominal devices with its fixed offset. Source-coupled specification table
+lists each row's least and greatest value at every condition. The figures
+here come from the ``signoff run`` on the schematics of the commit that closes
+the bias cell's issue; ``tests/cases/held/real.json`` keeps its figures.
 
 .. list-table:: Specification rows on the schematics
    :header-rows: 1
@@ -131,56 +387,65 @@ commit that chose this sizing.
    * - ``scl_swing_min``, ``scl_swing_max``
      - ``scl_gate``
      - 165 to 240 mV
-     - 171.0 to 228.3 mV
-     - 168.1 to 229.1 mV
+     - 165.8 to 231.5 mV
+     - 169.8 to 238.6 mV
      - met
    * - ``scl_headroom_tail``
      - ``scl_gate``
      - ≥ 3 U_T
-     - ≥ 7.39 U_T
-     - ≥ 3.98 U_T
+     - ≥ 8.04 U_T
+     - ≥ 4.48 U_T
      - met
    * - ``scl_headroom_data``
      - ``scl_gate``
      - ≥ 3 U_T
-     - ≥ 2.07 U_T
-     - ≥ 4.16 U_T
+     - ≥ 1.65 U_T
+     - ≥ 3.66 U_T
      - missed at 125 °C
    * - ``scl_iss_low``, ``scl_iss_high``
      - ``scl_gate``
      - 0.85 to 1.15 ``IREF``
-     - 0.862 to 1.480
-     - 0.819 to 1.102
-     - missed
+     - 0.896 to 1.086
+     - 0.917 to 1.064
+     - met
    * - ``scl_steering``
      - ``scl_steer``
      - ≤ 165 mV at 125 °C
-     - ≤ 153.8 mV
-     - ≤ 161.8 mV
+     - ≤ 151.0 mV
+     - ≤ 161.4 mV
      - met
    * - ``scl_chain_swing_min``, ``scl_chain_swing_max``
      - ``scl_chain``
      - 165 to 240 mV
-     - 176.8 to 218.9 mV
-     - 177.5 to 219.4 mV
-     - met
+     - 160.0 to 231.1 mV
+     - 168.9 to 238.9 mV
+     - least swing missed at 100 nA
    * - ``scl_stage_delay``
      - ``scl_chain``
      - ≤ 100 ns
-     - 20.9 to 29.8 ns
-     - 2.95 to 3.78 ns
+     - 23.3 to 35.8 ns
+     - 2.85 to 4.22 ns
      - met
    * - ``scl_stage_energy``
      - ``scl_chain``
      - ≤ 10 fJ
-     - 1.72 to 2.63 fJ
-     - 1.96 to 3.09 fJ
+     - 1.70 to 2.75 fJ
+     - 1.97 to 3.30 fJ
      - met
 
-The least swing, 168.1 mV, is at tt, −40 °C and 1 µA. There the tail's
-threshold mismatch moves the current most, because a threshold offset moves a
-weak-inversion current by ΔV_T/(n·U_T). The least tail V_DS, 3.98 U_T, is at
-ss, −40 °C and 1 µA.
+``IREF`` in these rows is the current that enters the bias cell's ``IREF``
+pin, measured there, because the benches' PMOS mirror delivers 0.95 to 1.0 of
+its nominal value. With the bias cell in place of the bench's diode, ``I_SS``
+stays within 0.896 to 1.086 ``IREF`` over every condition and sample, against
+0.819 to 1.480 with the diode. The spread that is left is the mismatch between
+a gate's tail and the bias cell's reference tail.
+
+The bias cell's own replica and reference tails add their mismatch to each
+gate's, so the swing spreads wider than with the ideal loop: the least swing
+is 165.8 mV (tt, −40 °C, 100 nA) and the greatest 238.6 mV (ss, −40 °C, 1 µA),
+within 0.8 and 1.4 mV of the window. The chain's least swing, 160.0 mV at tt,
+125 °C, 100 nA (sample 10), misses ``VSW_MIN``; it is listed in
+``signoff/pending``.
 
 The chain bench drives four ``itsal_bufscl_1`` stages from an ideal source and
 loads the fourth with a fifth stage and every output with 2 fF of wire. A
@@ -202,17 +467,11 @@ the sizing study meets both rows at 125 °C. Pairs of 0.50/0.13 keep the data
 V_DS but need a span of more than 200 mV with their offset, and pairs of
 2.50/0.13 or wider meet the steering row but leave the data device near 2 U_T
 at tt, 125 °C and 100 nA. The chosen 3.00/0.13 pair keeps the steering row and
-misses the data row by 0.93 U_T (2.07 U_T at tt, 125 °C, 100 nA, sample 27).
-The miss is listed in ``signoff/pending``. Note that the data V_DS at 125 °C
-is helped by the bench's bias diode, which lets the tail draw up to 1.48
-``IREF`` there. A bias cell that holds ``I_SS`` at ``IREF`` lowers the data
-device's V_GS, so the miss can grow. That has not been simulated yet.
-
-``I_SS`` against ``IREF`` is set by V_DS. At 125 °C and 100 nA the diode sits
-at a lower V_DS than the tail, so the tail carries more, and at −40 °C and
-1 µA the order turns round. The replica sees the same error, so the swing does
-not follow it, but power and delay do. The bias cell must hold its reference
-device at a gate's tail voltage.
+missed the data row by 0.93 U_T with the bench's diode (2.07 U_T), whose tail
+drew up to 1.48 ``IREF`` at 125 °C. The bias cell holds ``I_SS`` near ``IREF``
+there, which lowers the data device's V_GS, and the miss grows to 1.35 U_T
+(1.65 U_T at tt, 125 °C, 100 nA, sample 23). The miss is listed in
+``signoff/pending``.
 
 Sizing study
 ------------
@@ -330,10 +589,16 @@ Run counts
      - Runs
      - Where
    * - ``scl_gate``
-     - 240
+     - 248
      - every ``signoff run``
    * - ``scl_chain``
      - 240
+     - every ``signoff run``
+   * - ``scl_loop``
+     - 16
+     - every ``signoff run``
+   * - ``scl_start``
+     - 8
      - every ``signoff run``
    * - ``scl_steer``
      - 4
@@ -350,6 +615,9 @@ Run counts
    * - ``tests/test_scl_sizing.py``
      - 1
      - ``make test``
+   * - ``tests/test_scl_bias_second_opinion.py``
+     - 9
+     - ``make test``
 
 The three ``signoff`` benches took 90 s of the ``spec`` check in the clean-clone
 ``.ci/run`` of commit 82bd9cb on 8 cores.
@@ -360,7 +628,9 @@ Second opinions
 ---------------
 
 ``tests/test_scl_second_opinion.py`` checks five figures against separate
-simulations at one point each.
+simulations at one point each. The first three come from its own gate deck
+with the ideal loop; the last two from ``scl_steer``, which now takes its bias
+from the bias cell.
 
 .. list-table:: Second opinions
    :header-rows: 1
@@ -381,10 +651,35 @@ simulations at one point each.
      - 292.7 mV as VDD less the data device's V_GS (340.2 mV) and the
        switch's drop (87.1 mV), each from a sweep of that device alone at the
        gate's ``I_SS``
-   * - slope factor of the data pair, ss, 125 °C, 100 nA
-     - 1.201
+   * - slope factor of the data pair, ss, 125 °C, 100 nA (``scl_steer`` with
+       the bias cell)
+     - 1.194
      - 1.275 from one device's drain-current sweep, V_GS(95 nA) − V_GS(5 nA)
    * - steering offset, same point
      - 26.50 mV
      - 3 × 8.83 mV from the kit's mismatch parameter, and the span grows by
        26.5 mV when it is applied
+
+``tests/test_scl_bias_second_opinion.py`` checks the bias cell's figures at
+ss, −40 °C and 1 µA, where the ``VBP`` margin is least.
+
+.. list-table:: Second opinions on the bias cell
+   :header-rows: 1
+
+   * - Figure
+     - Bench value
+     - Second opinion
+   * - ``VBP`` loop's phase margin, no stripe
+     - 65.6° from ``.ac`` (``scl_loop``), crossing at 2.7 MHz
+     - 60.0° from the 8.75 % overshoot of the replica's output after a 1 mV
+       ``VREF`` step, taken as a two-pole loop; the test allows 10°
+   * - replica error from a tail offset of 2 mV
+     - the low output of a multiplexer whose tail gates sit 2 mV above
+       ``VBN`` moves −16.11 mV against a plain copy on the same bias
+     - −16.63 mV by hand: the tail's current rises by exp(2 mV/(n·U_T)) with
+       n = 2.04 from a 2 mV step of the tail pair alone, and the load's own
+       I–V at ``VBP`` gives the drop at that current
+   * - replica error from a load offset of 5 mV
+     - −23.64 mV with both load gates 5 mV above ``VBP``
+     - −23.69 mV from the load's own I–V at ``VBP`` + 5 mV and the gate's
+       ``I_SS``

@@ -77,7 +77,7 @@ def test_halved_tails_in_the_real_run_fail(capsys):
     rows = verdicts(capsys.readouterr().out)
     assert "reported 88.0" in rows["itsal:goals:spec.scl_swing_min"]
     assert "FAIL" in rows["itsal:goals:spec.scl_swing_min"]
-    assert rows["itsal:spec:scl_iss_high/schematic"].endswith("held")
+    assert rows["itsal:spec:scl_headroom_data/schematic"].endswith("held")
 
 
 # Fail on missing and garbled inputs

@@ -190,3 +190,24 @@ def test_main_exits_non_zero_on_a_failed_run(monkeypatch, tmp_path, capsys):
     assert loads.main(["-o", str(output)]) == 1
     assert "ngspice failed" in capsys.readouterr().err
     assert not output.exists()
+
+
+OPTRAN = "Warning: source stepping failed\nNote: Transient op started\n"
+
+
+def test_source_stepping_rescued_by_a_transient_op_passes():
+    found = loads.parse(GMIN + OPTRAN + "Note: Transient op finished successfully\n" + FIGURES, loads.FIGURES, WHERE)
+    print(found)
+    assert set(found) == set(loads.FIGURES)
+
+
+def test_source_stepping_failed_without_a_transient_op_raises():
+    with pytest.raises(SclError, match="source stepping failed"):
+        loads.parse(GMIN + "Warning: source stepping failed\n" + FIGURES, loads.FIGURES, WHERE)
+
+
+def test_failed_transient_op_raises_even_after_one_that_finished():
+    log = (GMIN + OPTRAN + "Note: Transient op finished successfully\n" + GMIN + OPTRAN
+           + "Error: Transient op failed, timestep too small\n" + FIGURES)
+    with pytest.raises(SclError, match="Transient op failed"):
+        loads.parse(log, loads.FIGURES, WHERE)

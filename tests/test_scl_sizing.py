@@ -25,7 +25,7 @@ def cdl_devices(cell):
 
 
 def bench_params(bench):
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    text = (ROOT / "benches" / "ideal" / f"{bench}.sp").read_text()
     return dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)$", text, re.MULTILINE))
 
 

@@ -9,7 +9,7 @@ from itsal.char.run import spiceinit
 from itsal.scl.loads import SclError, parse
 
 ROOT = Path(__file__).resolve().parents[2]
-SCHEMATICS = ("itsal_mux2scl_sd_1", "itsal_mux2scl_db_1", "itsal_bufscl_1")
+SCHEMATICS = ("itsal_mux2scl_sd_1", "itsal_mux2scl_db_1", "itsal_bufscl_1", "itsal_sclbias_1")
 MODEL = {"tt": "mos_tt", "ss": "mos_ss"}
 
 
@@ -29,7 +29,8 @@ def compose(bench_text, process, vdd, temp, params):
     title, newline, body = bench_text.partition("\n")
     if not title.startswith("*") or not newline:
         raise SclError("the deck must begin with a title line")
-    header = [f".lib cornerMOSlv.lib {MODEL[process]}", f".temp {temp}", f".param vdd={vdd}"]
+    header = [f".lib cornerMOSlv.lib {MODEL[process]}", f".lib cornerMOShv.lib {MODEL[process]}",
+              f".temp {temp}", f".param vdd={vdd}"]
     header += [f".param {name}={value}" for name, value in params.items()]
     header += [schematic(cell) for cell in SCHEMATICS]
     return "\n".join([title, *header, body])

@@ -119,16 +119,22 @@ def compose(text, run):
 
 
 # ngspice reports a failed gmin step on its way to an operating point. Source
-# stepping follows, and only its completion makes the point good.
+# stepping follows, and only its completion makes the point good; where it
+# fails too, a transient from 0 V (optran) may still find the point, and only
+# its successful end makes the point good.
 GMIN_STEP = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$")
+SOURCE_STEP = re.compile(r"^\s*Warning: source stepping failed\s*$")
 SOURCE_DONE = re.compile(r"^\s*Note: Source stepping completed\s*$", re.MULTILINE)
+OPTRAN_DONE = re.compile(r"^\s*Note: Transient op finished successfully\s*$", re.MULTILINE)
 
 
 def parse(log, names, where):
     """Read the echoed figures and refuse an ngspice error, a missing figure or an unparsed value."""
-    rescued = SOURCE_DONE.search(log) is not None
+    by_transient = OPTRAN_DONE.search(log) is not None
+    rescued = SOURCE_DONE.search(log) is not None or by_transient
     problems = [line.strip() for line in log.splitlines()
-                if FAILURE_LINE.search(line) and not (rescued and GMIN_STEP.match(line))]
+                if FAILURE_LINE.search(line) and not (rescued and GMIN_STEP.match(line))
+                and not (by_transient and SOURCE_STEP.match(line))]
     if problems:
         raise SclError(f"{where}: ngspice failed: {'; '.join(problems[:3])}")
     found = {}

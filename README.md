@@ -26,7 +26,7 @@ Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. `itsal_mux
 
 The transmission-gate multiplexers buffer A0 and A1 with inverters, so both data pins are gate loads, and pass the inverted data through two transmission gates to an output inverter. They are 11 sites (`sd`) and 12 sites (`db`) wide. Each transmission gate takes S on one device and its complement on the other, so both select nets must reach both gates from either side of the shared output node, and with poly and Metal1 alone that costs the room of two more sites than the static pair.
 
-Every multiplexer is wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Each `sd` cell shares one generator with its `db` twin (`itsal/layout/mux2.py`, `itsal/layout/mux2tg.py`), and `tests/test_twins.py` extracts both layouts with KLayout and holds them to the same devices and nets. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The source-coupled multiplexers `itsal_mux2scl_sd_1` and `itsal_mux2scl_db_1` and the buffer `itsal_bufscl_1` exist as schematics, chosen in ngspice before any layout (`doc/scl_design.rst`). They have one level of data pairs over NMOS switches whose gates take full-swing static levels, and they will be drawn double height, with VSS, VDD and VSS rails, because a load island fits only in the P band of such a cell (`doc/scl_floorplan.rst`). Their specification rows run in `signoff run` on the schematics with an ideal replica loop, over an `IREF` range of 100 nA to 1 µA. The bias cell and the other completing cells are not drawn yet. `signoff/pending` lists every part of the request that is still missing.
+Every multiplexer is wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Each `sd` cell shares one generator with its `db` twin (`itsal/layout/mux2.py`, `itsal/layout/mux2tg.py`), and `tests/test_twins.py` extracts both layouts with KLayout and holds them to the same devices and nets. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The source-coupled multiplexers `itsal_mux2scl_sd_1` and `itsal_mux2scl_db_1` and the buffer `itsal_bufscl_1` exist as schematics, chosen in ngspice before any layout (`doc/scl_design.rst`). They have one level of data pairs over NMOS switches whose gates take full-swing static levels, and they will be drawn double height, with VSS, VDD and VSS rails, because a load island fits only in the P band of such a cell (`doc/scl_floorplan.rst`). The replica bias cell `itsal_sclbias_1` exists as a schematic too: it takes `IREF` and a reference `VREF` at VDD − 0.20 V on its own pin, and drives `VBN` and `VBP` (`doc/scl_design.rst`, Bias cell). The source-coupled specification rows run in `signoff run` on the schematics with that bias cell and 2 pF of stripe on each bias net, over an `IREF` range of 100 nA to 1 µA; the bias cell's own rows add its loops' phase margin, settling, start-up and replica error. The sizing study keeps the ideal replica loop of `benches/ideal`. No source-coupled cell is drawn yet. `signoff/pending` lists every part of the request that is still missing.
 
 ## Set-up
 
