@@ -8,7 +8,7 @@ REFERENCE := sg13g2_mux2_1
 CORNERS := typ_0p80V_25C slow_0p72V_m40C
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layouts lef floorplan double-height extract char liberty libraries verilog datasheets platform block access views study scl-loads scl-sizing scl-spec unit test signoff held clean
+.PHONY: all layouts lef floorplan double-height extract char liberty libraries verilog datasheets platform block access views study scl-loads scl-sizing scl-spec scl-bias-candidates unit test signoff held clean
 
 all: layouts lef liberty verilog datasheets block access
 
@@ -90,6 +90,10 @@ scl-loads:
 
 scl-sizing:
 	$(PYTHON) -m itsal.scl.sizing -o doc/study/scl_sizing.rst
+
+# Every rejected bias cell candidate on the bias benches (256 ngspice runs, not in CI)
+scl-bias-candidates:
+	$(PYTHON) -m itsal.scl.bias_candidates
 
 scl-spec:
 	$(PYTHON) -m itsal.scl.summary --run "signoff run $(CONFIG) on the schematics, $$(date -u +%F)" -o doc/study/scl_spec.rst

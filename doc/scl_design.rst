@@ -318,9 +318,15 @@ drove the ``IREF`` node far above VDD and failed, so every bench now takes
 Rejected bias candidates
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each is kept in ``benches/bias_candidates``. The runs that rejected them came
-from scratch scripts that are not in the repository
-(``plan:scl:bias_search_table``).
+Each is kept in ``benches/bias_candidates``. ``make scl-bias-candidates``
+(``python -m itsal.scl.bias_candidates``, 256 ngspice runs in 167 s on 8
+cores, not in CI) runs every candidate and the chosen cell on ``scl_loop``,
+``scl_start`` and ``scl_gate`` on nominal devices, and writes the Bias cell
+candidates table (``doc/study/scl_bias_candidates.rst``); every rejected
+candidate there misses a bound or fails runs. The reasons below were first
+found with exploratory runs at single conditions, several with an ideal
+``IREF`` source; the table holds each candidate's figures on the committed
+benches.
 
 .. list-table:: Rejected candidates
    :header-rows: 1

@@ -37,7 +37,7 @@ make          # layouts, LEF, signoff extract, characterisation, Liberty, Verilo
 make test     # the same build, the unit tests, then signoff run signoff/itsal.toml
 ```
 
-`make study` writes the comparison table `doc/study/table.rst` from the characterisation results and the block. `make scl-loads` runs the source-coupled load benches (288 ngspice runs, about 30 s on 2 workers) and writes `doc/study/scl_loads.rst`. `make scl-sizing` runs every candidate sizing of the source-coupled gate with 30 mismatch samples (8,228 ngspice runs, 1,011 s on 8 cores) and writes `doc/study/scl_sizing.rst`, and `make scl-spec` writes `doc/study/scl_spec.rst` from the last `signoff run`. `make floorplan` runs the kit's DRC on the source-coupled floorplan sketches and `make double-height` places the chosen double-height sketch with OpenROAD, as `doc/scl_floorplan.rst` describes.
+`make study` writes the comparison table `doc/study/table.rst` from the characterisation results and the block. `make scl-loads` runs the source-coupled load benches (288 ngspice runs, about 30 s on 2 workers) and writes `doc/study/scl_loads.rst`. `make scl-sizing` runs every candidate sizing of the source-coupled gate with 30 mismatch samples (8,228 ngspice runs, 1,011 s on 8 cores) and writes `doc/study/scl_sizing.rst`, and `make scl-spec` writes `doc/study/scl_spec.rst` from the last `signoff run`. `make scl-bias-candidates` runs every rejected bias cell candidate and the chosen one on the bias benches (256 ngspice runs, 167 s on 8 cores) and writes `doc/study/scl_bias_candidates.rst`. `make floorplan` runs the kit's DRC on the source-coupled floorplan sketches and `make double-height` places the chosen double-height sketch with OpenROAD, as `doc/scl_floorplan.rst` describes.
 
 `.ci/run` creates a virtual environment in `.venv` with the pinned Python packages (`klayout` 0.30.8 and `pytest` 9.2.0 from PyPI) before it calls `make test`. Without `.venv` the Makefile falls back to `$PYTHON_EXE`, which must have the `klayout` module.
 
