@@ -125,8 +125,9 @@ The swing target must not follow VDD, temperature or ``IREF``. ``IREF`` spans
 divider of VDD makes it follow VDD: 0.80 V at tt against 0.72 V at ss, a ratio
 of 1.111. The swings of the ideal-loop run spread from 16.0 % below to 14.5 %
 above their 200 mV target (168.1 to 229.1 mV, samples at both corners). A
-divider would need 165/0.840 = 196.4 mV at 0.72 V for the least swing and
-240/(1.111 × 1.145) = 188.6 mV at 0.72 V for the greatest, so no ratio fits.
+divider's target at 0.72 V would have to be at least 165/0.840 = 196.4 mV for
+the least swing and at most 240/(1.111 × 1.145) = 188.6 mV for the greatest,
+so no ratio fits.
 This is arithmetic from that run's spread; no divider was simulated. The cell
 therefore takes the target on a pin, as it takes ``IREF``, and the row
 ``plan:scl:bias_vref_pin`` in ``signoff/pending`` records that the block must
