@@ -47,7 +47,6 @@ BUT ut 0 V = 8.617333e-5*(temper + 273.15)
 
 .csparam vhi={vdd}
 .csparam vlo={vdd - vsw}
-.csparam iref={iref}
 
 .control
 * Where Newton's iterations miss the operating point, ngspice finds it by a

@@ -43,7 +43,6 @@ XPS pn vdd pt 0 sg13_lv_nmos w=0.5u l=0.13u
 XP0 pt vbn 0 0 sg13_lv_nmos w=4u l=6u ng=4
 XP1 pt vbn 0 0 sg13_lv_nmos w=4u l=6u ng=4
 
-.csparam iref={iref}
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam vlo={vdd - vsw}

@@ -685,9 +685,10 @@ ss, −40 °C and 1 µA, where the ``VBP`` margin is least.
    * - replica error from a tail offset of 2 mV
      - the low output of a multiplexer whose tail gates sit 2 mV above
        ``VBN`` moves −16.11 mV against a plain copy on the same bias
-     - −16.63 mV by hand: the tail's current rises by exp(2 mV/(n·U_T)) with
-       n = 2.04 from a 2 mV step of the tail pair alone, and the load's own
-       I–V at ``VBP`` gives the drop at that current
+     - −16.63 mV from two separate device simulations: the tail pair alone,
+       stepped by 2 mV at the gate's tail voltage, gives the rise of
+       ``I_SS`` (a slope factor of 2.04), and the load's own I–V at ``VBP``
+       gives the drop at that current
    * - replica error from a load offset of 5 mV
      - −23.64 mV with both load gates 5 mV above ``VBP``
      - −23.69 mV from the load's own I–V at ``VBP`` + 5 mV and the gate's

@@ -184,30 +184,34 @@ def test_probe_gate_moves_only_the_tail_and_load_gates():
 
 
 def test_replica_error_from_a_tail_offset(tmp_path):
-    # 2 mV on the tail halves' gates, about three sigma of the kit's lv NMOS
-    # threshold mismatch between two such tails (48 um2 each)
+    # 2 mV on the tail halves' gates, about 2.5 sigma of the kit's lv NMOS
+    # threshold mismatch (3.9 mV um) between two such tails of 48 um2 each
     shift = 0.002
     gates = shifted_gate(tmp_path / "gate", shift, 0.0)
     ut = BOLTZMANN_EV * (273.15 - 40)
     text = TAIL.replace("{vbn}", f"{gates['vbn']:.6g}").replace("{tail}", f"{gates['tail']:.6g}")
     text = text.replace("{vbn_up}", f"{gates['vbn'] + shift:.6g}")
     tail = run(text, "ss", 0.72, -40, {"iref": "1u"}, tmp_path / "tail", ["cur_low", "cur_high"])
-    slope = shift / (ut * math.log(tail["cur_high"] / tail["cur_low"]))
-    current = gates["iss_ref"] * math.exp(shift / (slope * ut))
+    # the tail pair alone, stepped by the same 2 mV at the gate's tail voltage,
+    # gives the current's rise; its slope factor is printed for reference
+    rise = tail["cur_high"] / tail["cur_low"]
+    slope = shift / (ut * math.log(rise))
+    current = gates["iss_ref"] * rise
     load = run(load_curve(gates["vbp"], current), "ss", 0.72, -40, {"iref": "1u"}, tmp_path / "load", ["low"])
     plain = run(load_curve(gates["vbp"], gates["iss_ref"]), "ss", 0.72, -40, {"iref": "1u"}, tmp_path / "plain",
                 ["low"])
     expected = 1000 * (load["low"] - plain["low"])
     simulated = 1000 * (gates["low"] - gates["low_ref"])
     print(f"tail offset {1000 * shift:.1f} mV: slope factor {slope:.3f}, I_SS {1e9 * gates['iss_ref']:.1f} to "
-          f"{1e9 * current:.1f} nA by hand ({1e9 * gates['iss']:.1f} simulated); low output moves "
+          f"{1e9 * current:.1f} nA from the tail pair alone ({1e9 * gates['iss']:.1f} in the gate); low output moves "
           f"{expected:.2f} mV by the load curve, {simulated:.2f} mV in the gate")
     assert simulated < 0
     assert simulated == pytest.approx(expected, rel=0.15, abs=0.3)
 
 
 def test_replica_error_from_a_load_offset(tmp_path):
-    # 5 mV on the loads' gates, about three sigma between two 2.00/2.00 loads
+    # 5 mV on the loads' gates, about 1.8 sigma between two 2.00/2.00 loads if the
+    # lv PMOS matches as the lv NMOS does (3.9 mV um); the test does not depend on it
     shift = 0.005
     gates = shifted_gate(tmp_path / "gate", 0.0, shift)
     load = run(load_curve(gates["vbp"] + shift, gates["iss_ref"]), "ss", 0.72, -40, {"iref": "1u"},

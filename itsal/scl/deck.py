@@ -13,10 +13,10 @@ SCHEMATICS = ("itsal_mux2scl_sd_1", "itsal_mux2scl_db_1", "itsal_bufscl_1", "its
 MODEL = {"tt": "mos_tt", "ss": "mos_ss"}
 
 
-def schematic(cell):
-    """Turn a cell's CDL into a subcircuit whose kit devices are subcircuit calls."""
+def subcircuit(cdl):
+    """Turn CDL text into a subcircuit whose kit devices are subcircuit calls."""
     lines = []
-    for line in (ROOT / "cells" / cell / f"{cell}.cdl").read_text().splitlines():
+    for line in cdl.splitlines():
         if line.startswith("M"):
             line = "X" + line
             line = re.sub(r"\bW=", "w=", line)
@@ -25,14 +25,25 @@ def schematic(cell):
     return "\n".join(lines)
 
 
-def compose(bench_text, process, vdd, temp, params):
+def schematic(cell):
+    """A cell's CDL as a subcircuit whose kit devices are subcircuit calls."""
+    return subcircuit((ROOT / "cells" / cell / f"{cell}.cdl").read_text())
+
+
+def compose(bench_text, process, vdd, temp, params, cells=None):
+    """Put the models, the condition and the cells after the deck's title line. cells maps a cell name to
+    subcircuit text that stands in for its schematic."""
     title, newline, body = bench_text.partition("\n")
     if not title.startswith("*") or not newline:
         raise SclError("the deck must begin with a title line")
+    cells = cells or {}
+    unknown = set(cells) - set(SCHEMATICS)
+    if unknown:
+        raise SclError(f"no schematic to replace for {', '.join(sorted(unknown))}")
     header = [f".lib cornerMOSlv.lib {MODEL[process]}", f".lib cornerMOShv.lib {MODEL[process]}",
               f".temp {temp}", f".param vdd={vdd}"]
     header += [f".param {name}={value}" for name, value in params.items()]
-    header += [schematic(cell) for cell in SCHEMATICS]
+    header += [cells.get(cell) or schematic(cell) for cell in SCHEMATICS]
     return "\n".join([title, *header, body])
 
 
