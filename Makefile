@@ -4,6 +4,9 @@ PYTHON ?= $(shell if [ -x .venv/bin/python ]; then echo .venv/bin/python; elif [
 CONFIG := signoff/itsal.toml
 # Cells with a layout generator; a cell with a schematic only waits for its layout
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.py))))
+# Source-coupled cells: their extracted netlists carry the island capacitors, and the characteriser does not take them yet
+SCL_CELLS := $(filter itsal_mux2scl_% itsal_bufscl_% itsal_sclbias_%,$(CELLS))
+STATIC_CELLS := $(filter-out $(SCL_CELLS),$(CELLS))
 REFERENCE := sg13g2_mux2_1
 CORNERS := typ_0p80V_25C slow_0p72V_m40C
 export PYTHONPATH := $(CURDIR)
@@ -26,13 +29,15 @@ floorplan: layouts
 double-height: lef
 	$(PYTHON) -m itsal.floorplan place
 
-# Netlists with parasitics that signoff simulates again, kit reference included
+# Netlists with parasitics that signoff simulates again, kit reference included, and the
+# source-coupled cells' netlists with one capacitor per NWell island
 extract: layouts lef
-	signoff extract $(CONFIG)
+	signoff extract -D islands= $(CONFIG)
 	signoff extract $(CONFIG) $(REFERENCE)
+	$(PYTHON) -m itsal.scl.islands -o build/extracted_scl $(SCL_CELLS)
 
 char: extract
-	$(PYTHON) -m itsal.char $(CELLS) $(REFERENCE)
+	$(PYTHON) -m itsal.char $(STATIC_CELLS) $(REFERENCE)
 
 liberty: char
 	$(MAKE) --no-print-directory libraries
@@ -41,16 +46,16 @@ liberty: char
 libraries:
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m itsal.views.liberty --char build/char --corner $$corner \
-	    -o build/lib/$$corner/itsal_$$corner.lib $(CELLS) || exit 1; \
+	    -o build/lib/$$corner/itsal_$$corner.lib $(STATIC_CELLS) || exit 1; \
 	  $(PYTHON) -m itsal.views.libcheck --char build/char --corner $$corner \
-	    --lib build/lib/$$corner/itsal_$$corner.lib $(CELLS) || exit 1; \
+	    --lib build/lib/$$corner/itsal_$$corner.lib $(STATIC_CELLS) || exit 1; \
 	done
 
 verilog: char
-	$(PYTHON) -m itsal.views.verilog --char build/char --corner typ_0p80V_25C -o build/verilog $(CELLS)
+	$(PYTHON) -m itsal.views.verilog --char build/char --corner typ_0p80V_25C -o build/verilog $(STATIC_CELLS)
 
 datasheets: char
-	$(PYTHON) -m itsal.views.datasheet --char build/char -o build/datasheets $(CELLS)
+	$(PYTHON) -m itsal.views.datasheet --char build/char -o build/datasheets $(STATIC_CELLS)
 
 # Block of every listed row cell, placed and routed by OpenROAD
 BLOCK := build/block
@@ -96,7 +101,7 @@ scl-bias-candidates:
 	$(PYTHON) -m itsal.scl.bias_candidates
 
 scl-spec:
-	$(PYTHON) -m itsal.scl.summary --run "signoff run $(CONFIG) on the schematics, $$(date -u +%F)" -o doc/study/scl_spec.rst
+	$(PYTHON) -m itsal.scl.summary --run "signoff run $(CONFIG) on the extracted gates with the bias cell's schematic, $$(date -u +%F)" -o doc/study/scl_spec.rst
 
 unit: all
 	$(PYTHON) -m pytest

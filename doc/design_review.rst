@@ -12,11 +12,13 @@ covering tests belong to parts that are not built yet. At present the library
 holds the row template, the first static cells (``itsal_inv_1``,
 ``itsal_tap_1``, ``itsal_tie_1``, ``itsal_mux2_sd_1`` and ``itsal_mux2_db_1``)
 with their characterised timing views, the fill cells and the routed block of
-every cell, and these go through ``signoff run``. The source-coupled cells
-now have one level of data pairs over switches driven by static levels. They
-still exist as schematics only, and their specification rows run in
-``signoff run`` on the schematics (Source-coupled gates). Where a row's test
-comes with a later part, the table says so.
+every cell, and these go through ``signoff run``. The source-coupled
+multiplexers and buffer have one level of data pairs over switches driven by
+static levels. They are drawn double height and pass the drawn checks, and
+their specification rows run in ``signoff run`` on their extracted netlists
+with one capacitor per load island. The bias cell is still a schematic, so
+``signoff`` reports those rows as ROW/schematic (Source-coupled gates). Where
+a row's test comes with a later part, the table says so.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -50,7 +52,10 @@ comes with a later part, the table says so.
        ``scl_chain``, and the plain-load bench
        ``benches/scl_loads/plain.sp``. The least swing of the two-level
        multiplexer missed its bound, and row 15 covers the swing of the
-       one-level gate.
+       one-level gate. The same rows now run on the drawn gates' extracted
+       netlists with the bias cell: 163.3 to 233.7 mV, and 163.3 to
+       233.3 mV in the chain, so both least-swing rows miss by 1.7 mV and
+       are listed in ``signoff/pending``.
    * - 2
      - The planned 7 ns per stage held for the rising output only. The
        falling output needed 15 to 40 ns into 5 fF at 100 nA, and its 20 to
@@ -170,7 +175,8 @@ benches named in the last column cover each case on them.
        ``IREF`` ends and under mismatch before any layout is drawn.
        ``benches/scl_loads/clamp.sp`` keeps the clamp as a failing case
        (``tests/test_scl_loads.py``), and the swing rows of ``scl_gate`` and
-       ``scl_chain`` cover the chosen load.
+       ``scl_chain`` cover the chosen load on the drawn gates' extracted
+       netlists at −40 °C and 125 °C (row 1).
    * - 10
      - The replica sets the load for half of the current that a real gate
        steers into it. The replica carries one tail half, while the
@@ -183,8 +189,8 @@ benches named in the last column cover each case on them.
      - ``scl_replica_error_low`` and ``scl_replica_error_high`` (bench
        ``scl_gate``) read the low output of a real ``itsal_mux2scl_sd_1``
        driven by the bias cell, at both corners, both temperatures and both
-       ``IREF`` ends with 30 samples: −33.1 to 34.1 mV against −35 to 40 mV,
-       met on the schematic.
+       ``IREF`` ends with 30 samples: −33.8 to 36.6 mV against −35 to 40 mV,
+       met on the extracted gates with the bias cell's schematic.
    * - 11
      - A long, narrow PMOS held in triode by ``VBP`` acts as a resistor over
        only about 1.4:1 of current, and its low end needs ``VBP`` near 0 V.
@@ -193,7 +199,9 @@ benches named in the last column cover each case on them.
        ``VBP`` at the high end of the current range: from 500 nA for a
        0.15/4 load and from 100 nA for a 0.15/20 load.
      - Rejected. ``benches/scl_loads/triode.sp`` and ``triode_long.sp``
-       keep it as a failing case.
+       keep it as a failing case. The chosen bulk-drain load holds the swing
+       rows of ``scl_gate`` at both ``IREF`` ends on the drawn gates'
+       extracted netlists, apart from the 1.7 mV miss of row 1.
    * - 12
      - The symmetric load's diode is far below threshold at a 0.2 V swing,
        so it does not track ``VBP`` cold and limits the swing hot, and the
@@ -206,8 +214,9 @@ benches named in the last column cover each case on them.
        ``symmetric_wide.sp`` keep it as a failing case. ``scl_pm_vbn`` and
        ``scl_pm_vbp`` (bench ``scl_loop``) hold each bias loop to 60° at both
        corners, both temperatures, both ``IREF`` ends and 0 and 2 pF of
-       stripe with the chosen bulk-drain load: least 84.4° and 65.6°, met on
-       the schematic.
+       stripe with the chosen bulk-drain load: least 85.4° and 69.1°, met on
+       the bias cell's schematic with the drawn gates' extracted netlists on
+       its stripes.
    * - 13
      - The stack-headroom rule had no solution as written and tested the
        wrong devices. With both levels on, the upper and lower V_DS add up
@@ -220,7 +229,9 @@ benches named in the last column cover each case on them.
        low output included. The row ``scl_headroom_select`` left with the
        move to the one-level gate (row 14), and the rows
        ``scl_headroom_tail`` and ``scl_headroom_data`` of ``scl_gate``
-       remain.
+       remain and run on the drawn gates' extracted netlists: the tail keeps
+       at least 3.98 U_T, and the data device 1.85 U_T at tt, 125 °C and
+       100 nA, a miss listed in ``signoff/pending`` (row 14).
 
 At the ss corner and 0.72 V, the bench ``benches/clamp_temperature.sp``
 measures a source-gate voltage of 0.430, 0.461, 0.489 and 0.590 V at −40 °C
@@ -274,10 +285,10 @@ comes with a later part, the row says so.
        ``python -m itsal.scl.sizing`` writes keeps the two-level candidates
        with the figures that rejected them. The row ``scl_headroom_select``
        left, because no steering pair sits under the data pairs any more. On
-       the chosen schematics the tail keeps at least 3.98 U_T. The data
-       device keeps 2.07 U_T at tt, 125 °C and 100 nA, because no sizing
-       meets both the data row and the steering row at 125 °C, and that miss
-       is listed in ``signoff/pending``.
+       the drawn gates' extracted netlists with the bias cell the tail keeps
+       at least 3.98 U_T. The data device keeps 1.85 U_T at tt, 125 °C and
+       100 nA, because no sizing meets both the data row and the steering
+       row at 125 °C, and that miss is listed in ``signoff/pending``.
    * - 15
      - A single swing window from −40 °C to 125 °C meets subthreshold tail
        mismatch at its worst in the cold. A one-level gate whose own tail
@@ -289,8 +300,10 @@ comes with a later part, the row says so.
      - The swing rows ``scl_swing_min`` and ``scl_swing_max`` at −40 °C with
        30 samples at both corners. The tail and load sizes come from the
        sizing table. With tail halves of 4.00/6.00 the least swing is
-       168.1 mV (tt, −40 °C, 1 µA). Tail halves of 4.00/8.00 failed LU.b
-       in the floorplan sketch.
+       168.1 mV (tt, −40 °C, 1 µA) with the ideal loop. Tail halves of
+       4.00/8.00 failed LU.b in the floorplan sketch. On the drawn gates'
+       extracted netlists with the bias cell the least swing is 163.3 mV
+       (ss, −40 °C, 1 µA), 1.7 mV short and listed in ``signoff/pending``.
    * - 16
      - A diode-connected ``VBN`` reference sits at its own V_GS of 0.14 V,
        while the tail of a gate sits near 0.27 V at 125 °C and 100 nA.
@@ -300,8 +313,9 @@ comes with a later part, the row says so.
      - The reference device of the bias cell carries ``IREF`` at the tail
        voltage of a gate.
      - ``scl_iss_low`` and ``scl_iss_high`` (bench ``scl_gate``) with the
-       bias cell at every condition and sample: 0.896 to 1.086 ``IREF``
-       against 0.85 to 1.15, met on the schematic.
+       bias cell at every condition and sample: 0.912 to 1.104 ``IREF``
+       against 0.85 to 1.15, met on the extracted gates with the bias cell's
+       schematic.
    * - 17
      - A pending row can hide a regression. Halving the tail widths of
        ``itsal_bufscl_1`` moved the pending swing row from 140.9 to 88 mV and
@@ -332,8 +346,13 @@ comes with a later part, the row says so.
        come with the layouts. The double-height sketch is clean in all three
        kit DRC runs at 69 sites, and the single-height sketch fails NW.c and
        NW.e, so the cells are double height. ``make double-height`` places the
-       sketch on double-height rows in OpenROAD. The block flow does not make
-       such rows yet.
+       sketch on double-height rows in OpenROAD. The drawn
+       ``itsal_mux2scl_sd_1``, ``itsal_mux2scl_db_1`` and ``itsal_bufscl_1``
+       pass ``drc`` (between taps) and ``abutment`` in ``signoff run``, and
+       ``tests/test_scl_layout.py`` holds their island clearances, which the
+       kit's deck cannot see once a load's source is on VDD. The block flow
+       does not make double-height rows yet, so ``routed`` waits for the
+       block.
    * - 19
      - ``VSW_MIN`` left out the input offset of the pair. A 0.50/0.13 pair
        with an offset of 21.6 mV (1 σ) steers 98.6 % of the tail at 0 σ and
@@ -355,10 +374,16 @@ comes with a later part, the row says so.
      - The source-coupled cells are signed off on the project's own extracted
        netlist, which adds one capacitor per island and is set through
        ``extracted``.
-     - The project's extracted netlist with one capacitor per island, set
-       through ``extracted``, and one arc checked against a hand calculation
-       that includes the island capacitance. Both come with the layouts and
-       the source-coupled timing views.
+     - ``make extract`` writes the project's extracted netlist of each
+       source-coupled cell, Magic's netlist with one capacitor per island
+       (6.88 fF at 0.48 V of reverse bias, from the kit's NWell-to-substrate
+       junction terms), and ``extracted`` sets it for ``signoff``.
+       ``tests/test_scl_islands.py`` checks the capacitance against a
+       calculation from the model card. ``tests/test_scl_island_delay.py``
+       runs one ``itsal_bufscl_1`` with and without the capacitors at tt,
+       125 °C and 100 nA: the islands add 11.70 ns (39 %) to the falling
+       output, against 9.54 ns for a resistor load. The arc against a hand
+       calculation comes with the source-coupled timing views.
    * - 21
      - The single device of the AND2 pulled ``Y_N`` low when B was 0, which
        gives Y = A | !B.

@@ -159,6 +159,65 @@ so two break edges always abut cleanly. When two shared edges meet, their
 diffusions merge into one region. A shared edge beside a break edge leaves
 exactly the Act.b space between the two Activ shapes.
 
+Double-height cells
+-------------------
+
+The source-coupled cells and the bias cell ``itsal_sclbias_1`` span two rows.
+Their prBoundary runs from y = 0 to 7.56, and their generators declare
+``ROWS = 2`` beside ``EDGES``. A generator without ``ROWS`` draws a
+single-height cell. The upper half is the lower half flipped about y = 3.78
+(y becomes 7.56 − y), so the cell has three Metal1 rails of the usual width:
+VSS on the bottom edge, VDD at y = 3.78 and VSS on the top edge. All three may
+run past the side edges.
+
+The side edges follow the edge rules above, mirrored into the upper half. The
+N band of the upper half is y = 5.98 to 7.26, and a shared-edge source there
+covers an N strip of y = 6.96 to 7.26. No P band reaches a side edge. The PMOS
+loads sit in NWell islands in the middle of the cell, and every PMOS Activ
+(Activ under pSD) must lie inside NWell.
+
+NMOS Activ is not held to the N bands. It can sit anywhere between them, but it
+must stay at least 0.30 from the top and bottom edges. Between y = 1.58 and
+5.98 it must also stay at least 0.62 from both side edges, because the NWell
+of a single-height neighbour reaches 0.31 into the cell there and NW.d asks
+for another 0.31.
+
+The bias tracks are drawn in both halves as full-width pins. Each one is a
+Metal2 box and a Metal2 pin box from x = 0 to the cell width, 0.20 high, with
+a Metal2 label of its net.
+
+.. list-table:: Bias tracks of a double-height cell
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Net
+     - Half
+     - Centre
+     - Keep-out band
+   * - ``VBN``
+     - lower
+     - y = 0.56
+     - y = 0.25 to 0.87
+   * - ``VBP``
+     - lower
+     - y = 3.22
+     - y = 2.91 to 3.53
+   * - ``VBP``
+     - upper
+     - y = 4.34
+     - y = 4.03 to 4.65
+   * - ``VBN``
+     - upper
+     - y = 7.00
+     - y = 6.69 to 7.31
+
+Inside a keep-out band the cell has no Metal2 other than the track itself.
+The kit asks only for 0.21 between Metal2 shapes, but the template reserves
+the whole band. To check the side edges of a double-height cell from the
+command line, you give the row count after the edge styles, for example
+``python -m itsal.edges build/gds/itsal_bufscl_1.gds itsal_bufscl_1 shared
+shared 2``.
+
 Taps
 ----
 

@@ -67,12 +67,134 @@ island is 6.12 by 1.77 µm and holds load fingers up to 1.15 µm wide, so each
 load is two fingers of 1.00 µm. The cell is 69 sites (33.12 µm) wide and
 7.56 µm high. The tail halves set that width. A tail of L 8.0 made the sketch
 86 sites wide and failed LU.b, because the cells carry no tie of their own.
-The data pairs and switches are placeholders in the sketch, so the drawn cell
-decides the final width.
 
 The plan puts an island at least 1.49 µm from the cell's side edges. The
 side neighbours' NWell reaches 0.31 µm into the cell, and NW.b1 is counted
 from that well's edge, so the sketch keeps 2.11 µm.
+
+Drawn cells
+~~~~~~~~~~~
+
+``itsal/layout/scl.py`` draws all three cells on the floorplan of the sketch.
+The lower half holds the S branch of the multiplexer (MS1, MA1 and MA1N) and
+the island of Y; the upper half holds the S_N branch and the island of Y_N.
+In ``itsal_bufscl_1`` the lower half holds the switch and the pair, and the
+upper half only its tail fingers and the island of Y_N. Each tail half runs
+in from a side edge with two fingers of 1.00/6.00 in each N band, its VSS
+sources on the edge. The switch and the data strip sit above the left tail
+fingers, in y 2.00 to 3.00, and the island sits between the two tails.
+
+.. list-table:: Layout of the lower half
+   :header-rows: 1
+
+   * - Part
+     - x (µm)
+     - y (µm)
+   * - tail fingers, sources on the side edges
+     - 0 to 13.08 and 20.04 to 33.12 (``sd``)
+     - 0.30 to 1.30
+   * - select pin S, sites 1 and 2
+     - 0.58 to 1.35
+     - 1.58 to 1.89
+   * - switch MS1
+     - 1.48 to 2.29
+     - 2.00 to 2.50
+   * - data strip, MA1 then MA1N with shared sources
+     - 4.50 to 7.86
+     - 2.00 to 3.00
+   * - data pins, sites 8 and 9 (A1) and 16 and 17 (A1_N)
+     - 3.94 to 4.71 and 7.78 to 8.55
+     - 1.58 to 1.89
+   * - output pin Y, sites 27 and 28
+     - 13.06 to 13.83
+     - 2.00 to 2.21
+   * - island of Y
+     - 13.50 to 19.62 (``sd``)
+     - 1.11 to 2.88
+
+The middle VDD rail is Metal1 and the two ``VBP`` tracks beside it are
+Metal2, so no metal can cross the middle of the cell. Three nets cross it on
+GatPoly instead, each between a contact in either half: ``TAIL`` (the
+switches' sources and the upper tail fingers' drains), and in each half the
+drains of the data device whose output island is in the other half. A
+crossing is 1.8 to 2.3 µm of poly at a few nanoamperes, so its resistance
+does not matter. Inside each half ``TAIL`` runs on a Metal2 bar under the
+core, 0.21 above ``VBN``, and the pair sources and the far-output drains on
+two Metal2 bars over the data strip.
+
+The tail gates end 0.18 µm above their Activ except at their contact pads,
+and the input poly keeps Gat.b to them, so the joining bars of the data and
+select gates lie at y 1.66 to 1.79 and their contacts sit beside the strip,
+clear of the tail's pads. The core keeps the same x in both styles, so the
+pins stay on the same Via1 sites.
+
+.. list-table:: Cell widths
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Area (µm²)
+     - Set by
+   * - ``itsal_mux2scl_sd_1``
+     - 69 sites (33.12 µm)
+     - 250.39
+     - two tail halves of 13.08 µm, the island (6.12 µm) and NW.d to both
+       tails: 33.04 µm
+   * - ``itsal_mux2scl_db_1``
+     - 70 sites (33.60 µm)
+     - 254.02
+     - the same with break edges: each tail starts 0.21 µm in and its first
+       gate 0.55 µm in, so each tail half is 13.27 µm: 33.42 µm
+   * - ``itsal_bufscl_1``
+     - 69 sites (33.12 µm)
+     - 250.39
+     - as ``itsal_mux2scl_sd_1``; its upper half holds only tail and load
+
+The sketch estimated 69 sites, and the ``sd`` cells are that wide. The ``db``
+multiplexer is one site (0.48 µm, 1.4 %) wider, because its break edges cost
+0.38 µm and the ``sd`` cell has only 0.08 µm to spare. The tail length sets
+the width, not the islands or the core: the core needs about 9 µm of the
+13 µm above each tail.
+
+The kit's deck cannot check NW.b1 around an island once the load's source is
+on VDD (Source-coupled floorplan), so ``tests/test_scl_layout.py`` holds every
+island of a drawn cell 1.8 µm from the other island, 2.11 µm from the side
+edges and 0.9 µm from the VSS edges, where a flipped copy faces it.
+
+Island capacitance
+~~~~~~~~~~~~~~~~~~
+
+The kit's Magic extraction has no NWell-to-substrate capacitance, and each
+island is an output net. ``make extract`` therefore writes the source-coupled
+cells' netlists as Magic's netlist plus one capacitor from each island to
+VSS (``python -m itsal.scl.islands``), and the cells sign off on those
+netlists through ``extracted``. The kit has no plain NWell diode, so the
+terms come from the NWell-to-substrate diode of its isolation box
+(``doutcaparea_mod`` in the kit's ``diodes.lib``): 70.13 aF/µm² and
+471.3 aF/µm at zero bias. They are graded to 0.48 V of reverse bias, the
+slow corner's 0.72 V less ``VSW_MAX``, where the capacitance is greatest in
+the operating range.
+
+.. list-table:: Island of the drawn cells
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - drawn NWell
+     - 6.12 by 1.77 µm, 10.83 µm², 15.78 µm of perimeter
+   * - terms at 0.48 V
+     - 0.0497 fF/µm² and 0.402 fF/µm
+   * - capacitance
+     - 6.88 fF (8.20 fF at zero bias)
+
+``tests/test_scl_islands.py`` checks the 6.88 fF against a calculation from
+the model card's numbers typed into the test. ``tests/test_scl_island_delay.py``
+runs one ``itsal_bufscl_1`` on its extracted netlist with the bias cell's
+schematic at tt, 125 °C and 100 nA, with and without its island capacitors.
+The falling Y takes 41.71 ns with them and 30.01 ns without, so the islands
+add 11.70 ns (39 %). A resistor load of VSW/I_SS (2.00 MΩ) would add
+ln 2 · R · C = 9.54 ns. The simulation is 23 % slower because the bulk-drain
+load conducts less than a resistor at small V_SD, and the test allows 30 %.
 
 Bias and swing
 --------------
@@ -213,9 +335,10 @@ replica's side alone. The step overshoot below checks it at the least margin.
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from the ``signoff run`` on the schematics of the commit
-that closes the bias cell's issue; ``tests/cases/held/real.json`` keeps that
-run's figures.
+The bias cell has no layout yet, so these rows run on its schematic. Their
+benches load ``VBN`` and ``VBP`` with the gates' extracted netlists. The
+figures come from the ``signoff run`` of the commit that draws the gates;
+``tests/cases/held/real.json`` keeps that run's figures.
 
 .. list-table:: Bias cell rows
    :header-rows: 1
@@ -229,32 +352,32 @@ run's figures.
    * - ``scl_pm_vbn``
      - ``scl_loop``
      - ≥ 60°
-     - 84.4 to 90.3°
-     - 87.2 to 89.2°
+     - 85.4 to 90.3°
+     - 87.4 to 89.2°
      - met
    * - ``scl_pm_vbp``
      - ``scl_loop``
      - ≥ 60°
-     - 70.0 to 88.3°
-     - 65.6 to 99.0°
+     - 73.5 to 88.3°
+     - 69.1 to 99.0°
      - met
    * - ``scl_settle_vbn``
      - ``scl_loop``
      - ≤ 100 µs after a 20 % ``IREF`` step
-     - 0.98 to 9.57 µs
-     - 0.52 to 3.62 µs
+     - 1.16 to 10.0 µs
+     - 0.56 to 3.74 µs
      - met
    * - ``scl_settle_vbp``
      - ``scl_loop``
      - ≤ 100 µs
-     - 0.70 to 15.5 µs
-     - 0.43 to 5.59 µs
+     - 0.79 to 15.9 µs
+     - 0.47 to 5.73 µs
      - met
    * - ``scl_replica_error_low``, ``scl_replica_error_high``
      - ``scl_gate``
      - −35 to 40 mV
-     - −19.7 to 34.1 mV
-     - −33.1 to 30.1 mV
+     - −25.3 to 31.1 mV
+     - −33.8 to 36.6 mV
      - met
    * - ``scl_bias_current``
      - ``scl_gate``
@@ -265,31 +388,31 @@ run's figures.
    * - ``scl_start_current``
      - ``scl_start``
      - ≤ 1 %
-     - ≤ 0.0048 %
-     - ≤ 0.0009 %
+     - ≤ 0.0079 %
+     - ≤ 0.0015 %
      - met
    * - ``scl_start_low``
      - ``scl_start``
      - ≤ 1 mV
-     - ≤ 0.0015 mV
-     - ≤ 0.0003 mV
+     - ≤ 0.0042 mV
+     - ≤ 0.0010 mV
      - met
    * - ``scl_start_time``
      - ``scl_start``
      - ≤ 500 µs
-     - 15.1 to 37.7 µs
-     - 3.9 to 52.1 µs
+     - 13.1 to 39.8 µs
+     - 3.9 to 54.1 µs
      - met
    * - ``scl_one_solution``
      - ``scl_start``
      - ≤ 1 %
-     - ≤ 0.0047 %
+     - ≤ 0.0057 %
      - ≤ 0.0028 %
      - met
 
-The least ``VBN`` margin is 84.4° at tt, −40 °C, 100 nA with no stripe; the
-least ``VBP`` margin is 65.6° at ss, −40 °C, 1 µA with no stripe. The largest
-replica error is −33.1 mV (ss, −40 °C, 1 µA, a mismatch sample). The bias
+The least ``VBN`` margin is 85.4° at tt, −40 °C, 100 nA with no stripe; the
+least ``VBP`` margin is 69.1° at ss, −40 °C, 1 µA with no stripe. The largest
+replica error is 36.6 mV (ss, −40 °C, 1 µA, a mismatch sample). The bias
 cell draws 1.73 to 1.88 ``IREF`` from VDD besides ``IREF`` itself.
 
 ``scl_start`` feeds ``IREF`` from a PMOS mirror at VDD, as a block's reference
@@ -374,15 +497,17 @@ benches.
 Results
 -------
 
-Every row below runs on the schematics at both locked corners, at −40 °C and
-125 °C, at 100 nA and 1 µA, with 30 mismatch samples at each condition, with
-the bias cell driving ``VBN`` and ``VBP``. The steering row runs at 125 °C on
-nominal devices with its fixed offset. Source-coupled specification table
-lists each row's least and greatest value at every condition. The figures
-here come from the ``signoff run`` on the schematics of the commit that closes
-the bias cell's issue; ``tests/cases/held/real.json`` keeps its figures.
+Every row below runs on the gates' extracted netlists, with their island
+capacitors, at both locked corners, at −40 °C and 125 °C, at 100 nA and 1 µA,
+with 30 mismatch samples at each condition, with the bias cell driving ``VBN``
+and ``VBP``. The bias cell has no layout yet, so it runs on its schematic, and
+``signoff`` reports each row as ROW/schematic until it has one. The steering
+row runs at 125 °C on nominal devices with its fixed offset. Source-coupled
+specification table lists each row's least and greatest value at every
+condition. The figures here come from the ``signoff run`` of the commit that
+draws the gates; ``tests/cases/held/real.json`` keeps its figures.
 
-.. list-table:: Specification rows on the schematics
+.. list-table:: Specification rows on the extracted gates
    :header-rows: 1
 
    * - Row
@@ -394,26 +519,26 @@ the bias cell's issue; ``tests/cases/held/real.json`` keeps its figures.
    * - ``scl_swing_min``, ``scl_swing_max``
      - ``scl_gate``
      - 165 to 240 mV
-     - 165.8 to 231.5 mV
-     - 169.8 to 238.6 mV
-     - met
+     - 167.5 to 225.2 mV
+     - 163.3 to 233.7 mV
+     - least swing missed at 1 µA
    * - ``scl_headroom_tail``
      - ``scl_gate``
      - ≥ 3 U_T
-     - ≥ 8.04 U_T
-     - ≥ 4.48 U_T
+     - ≥ 7.47 U_T
+     - ≥ 3.98 U_T
      - met
    * - ``scl_headroom_data``
      - ``scl_gate``
      - ≥ 3 U_T
-     - ≥ 1.65 U_T
-     - ≥ 3.66 U_T
+     - ≥ 1.85 U_T
+     - ≥ 3.84 U_T
      - missed at 125 °C
    * - ``scl_iss_low``, ``scl_iss_high``
      - ``scl_gate``
      - 0.85 to 1.15 ``IREF``
-     - 0.896 to 1.086
-     - 0.917 to 1.064
+     - 0.912 to 1.104
+     - 0.929 to 1.078
      - met
    * - ``scl_steering``
      - ``scl_steer``
@@ -424,35 +549,45 @@ the bias cell's issue; ``tests/cases/held/real.json`` keeps its figures.
    * - ``scl_chain_swing_min``, ``scl_chain_swing_max``
      - ``scl_chain``
      - 165 to 240 mV
-     - 160.0 to 231.1 mV
-     - 168.9 to 238.9 mV
-     - least swing missed at 100 nA
+     - 164.9 to 226.4 mV
+     - 163.3 to 233.3 mV
+     - least swing missed
    * - ``scl_stage_delay``
      - ``scl_chain``
      - ≤ 100 ns
-     - 23.3 to 35.8 ns
-     - 2.85 to 4.22 ns
+     - 38.3 to 56.1 ns
+     - 4.35 to 6.31 ns
      - met
    * - ``scl_stage_energy``
      - ``scl_chain``
      - ≤ 10 fJ
-     - 1.70 to 2.75 fJ
-     - 1.97 to 3.30 fJ
+     - 2.78 to 4.14 fJ
+     - 3.02 to 4.69 fJ
      - met
 
 ``IREF`` in these rows is the current that enters the bias cell's ``IREF``
 pin, measured there, because the benches' PMOS mirror delivers 0.95 to 1.0 of
 its nominal value. With the bias cell in place of the bench's diode, ``I_SS``
-stays within 0.896 to 1.086 ``IREF`` over every condition and sample, against
+stays within 0.912 to 1.104 ``IREF`` over every condition and sample, against
 0.819 to 1.480 with the diode. The spread that is left is the mismatch between
 a gate's tail and the bias cell's reference tail.
 
 The bias cell's own replica and reference tails add their mismatch to each
-gate's, so the swing spreads wider than with the ideal loop: the least swing
-is 165.8 mV (tt, −40 °C, 100 nA) and the greatest 238.6 mV (ss, −40 °C, 1 µA),
-within 0.8 and 1.4 mV of the window. The chain's least swing, 160.0 mV at tt,
-125 °C, 100 nA (sample 10), misses ``VSW_MIN``; it is listed in
-``signoff/pending``.
+gate's, so the swing spreads wider than with the ideal loop. On the extracted
+gates the least swing is 163.3 mV (ss, −40 °C, 1 µA, sample 20) and the
+greatest 233.7 mV, and the chain's least swing is also 163.3 mV (sample 17),
+so both least-swing rows miss ``VSW_MIN`` by 1.7 mV and are listed in
+``signoff/pending``. The nominal swing is 201.63 mV on the schematic and on
+the extracted netlist alike, and the spread is 12 to 13 mV (1 σ) on both.
+The extracted netlist holds each finger as its own device, so every finger
+draws its own mismatch, and the 240 samples of a row reach 3 σ on one side.
+On the schematic the same row had 0.8 mV to spare. The sizing study's lever
+is the load's area: a 4.00/2.00 load lifted the least swing by about 10 mV
+with the ideal loop, at a longer stage delay and a wider island.
+
+The islands and the wiring slow the chain: the stage delay at 100 nA is
+38.3 to 56.1 ns on the extracted gates against 23.3 to 35.8 ns on the
+schematics, and the energy per stage grows with it.
 
 The chain bench drives four ``itsal_bufscl_1`` stages from an ideal source and
 loads the fourth with a fifth stage and every output with 2 fF of wire. A
@@ -476,8 +611,9 @@ V_DS but need a span of more than 200 mV with their offset, and pairs of
 at tt, 125 °C and 100 nA. The chosen 3.00/0.13 pair keeps the steering row and
 missed the data row by 0.93 U_T with the bench's diode (2.07 U_T), whose tail
 drew up to 1.48 ``IREF`` at 125 °C. The bias cell holds ``I_SS`` near ``IREF``
-there, which lowers the data device's V_GS, and the miss grows to 1.35 U_T
-(1.65 U_T at tt, 125 °C, 100 nA, sample 23). The miss is listed in
+there, which lowers the data device's V_GS, and the miss grew to 1.35 U_T on
+the schematic (1.65 U_T at tt, 125 °C, 100 nA, sample 23). On the extracted
+gates it is 1.15 U_T (1.85 U_T, same condition and sample). The miss is listed in
 ``signoff/pending``.
 
 Sizing study

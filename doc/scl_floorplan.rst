@@ -124,8 +124,9 @@ six fingers of 0.335.
 
 Note that the chosen data pairs have fingers of 1.0 in the schematic, which
 would reach y = 1.30 and cannot go under the island. The sketch's placeholders are
-0.50 wide, so the drawn cell must either split the data pairs into 0.50
-fingers or make room for them beside the island.
+0.50 wide. The drawn cells keep the fingers of 1.0 and put the data pairs
+and the switch above the tail fingers, beside the island (Source-coupled
+gates, Drawn cells), so nothing sits under the island.
 
 Drawing numbers
 ---------------
@@ -193,8 +194,8 @@ A load whose source is on VDD therefore puts its island on the VDD net, and
 NW.b1 no longer sees the island beside the VDD wells or beside the other
 island. The sketch leaves the load sources off the VDD rail for that reason,
 and the test moves the islands 1.5 apart and requires NW.b1 to fire. The
-drawn cells will have their sources on VDD, so you must hold the island
-clearances by construction or by a check of the project's own.
+drawn cells have their sources on VDD, so ``tests/test_scl_layout.py`` holds
+their island clearances instead.
 
 Double-height rows
 ------------------

@@ -65,7 +65,11 @@ proc on_grid {value offset pitch} {
 set total {}
 set grid {}
 set rows {}
-set access_rows [lmap y $itsal::pin_via_y {expr {round($y * $units)}}]
+# A double-height cell's upper row is flipped, so its rows mirror about the middle rail
+set access_rows {}
+foreach y $itsal::pin_via_y {
+  lappend access_rows [expr {round($y * $units)}] [expr {round((2 * $itsal::row_height - $y) * $units)}]
+}
 foreach point [$block getAccessPoints] {
   set mpin [$point getMPin]
   if {$mpin == "NULL"} { continue }

@@ -13,7 +13,7 @@ from itsal.layout.draw import VIA, VIA_M1_END, VIA_M1_SIDE, dbu
 VIA_M2_SIDE = 0.005    # M2.c
 VIA_M2_END = 0.05      # M2.c1
 M2_SPACE = 0.21        # M2.b
-SUPPLY_USES = ("POWER", "GROUND", "BIAS")
+SUPPLY_USES = ("POWER", "GROUND")
 UNNAMED_BLOCKS = ("PORT", "OBS")
 UNSUPPORTED_SHAPES = ("POLYGON", "PATH", "VIA")
 
@@ -125,7 +125,7 @@ def read_lef(path):
 
 def signal_pins(macro):
     return [pin for pin, content in macro["pins"].items()
-            if content["use"] not in SUPPLY_USES and content["shape"] != "ABUTMENT"]
+            if content["use"] not in SUPPLY_USES and content["shape"] != "ABUTMENT" and pin not in t.BIAS_TRACKS]
 
 
 def centred(x, y, half_width, half_height):
@@ -144,10 +144,14 @@ def count_pin(macro, pin, keepout):
     metal1_side, metal1_end = half + dbu(VIA_M1_SIDE), half + dbu(VIA_M1_END)
     metal2_side, metal2_end = half + dbu(VIA_M2_SIDE), half + dbu(VIA_M2_END)
 
+    # Take the sites of every row; the upper row of a double-height cell is flipped
+    rows = max(1, round(macro["size"][1] / t.ROW_HEIGHT))
+    sites = [y if row % 2 == 0 else 2 * t.ROW_HEIGHT - y for row in range(rows) for y in t.PIN_VIA_Y]
+
     points = 0
     width = dbu(macro["size"][0])
     for x in range(dbu(t.PIN_VIA_X0), width, dbu(t.PIN_VIA_PITCH)):
-        for y in map(dbu, t.PIN_VIA_Y):
+        for y in map(dbu, sites):
 
             # Metal1 enclosure, either direction
             enclosures = [centred(x, y, metal1_end, metal1_side), centred(x, y, metal1_side, metal1_end)]
@@ -171,10 +175,15 @@ def count_pin(macro, pin, keepout):
 def count_access(lef_path):
     counts = {}
     for cell, macro in read_lef(lef_path).items():
-        width = dbu(macro["size"][0])
+        width, height = macro["size"]
         keepout = db.Region()
-        for bottom, top in t.BIAS_KEEPOUT.values():
-            keepout.insert(db.Box(0, dbu(bottom), width, dbu(top)))
+        for row in range(max(1, round(height / t.ROW_HEIGHT))):
+            for bottom, top in t.BIAS_KEEPOUT.values():
+                # Odd rows of a double-height cell are flipped
+                if row % 2:
+                    bottom, top = t.ROW_HEIGHT - top, t.ROW_HEIGHT - bottom
+                base = row * t.ROW_HEIGHT
+                keepout.insert(db.Box(0, dbu(base + bottom), dbu(width), dbu(base + top)))
         for pin in signal_pins(macro):
             counts[(cell, pin)] = count_pin(macro, pin, keepout)
     return counts

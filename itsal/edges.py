@@ -9,6 +9,7 @@ import klayout.db as db
 from itsal import template
 
 STYLES = ("break", "shared")
+ROW_COUNTS = (1, 2)
 SIDES = ("left", "right")
 
 LAYERS = {
@@ -19,6 +20,8 @@ LAYERS = {
     "Metal1 pin": (8, 2),
     "Metal1 text": (8, 25),
     "Metal2": (10, 0),
+    "Metal2 pin": (10, 2),
+    "Metal2 text": (10, 25),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
@@ -42,29 +45,63 @@ class EdgeError(Exception):
     pass
 
 
+def check_rows(rows, source="rows"):
+    if type(rows) is not int or rows not in ROW_COUNTS:
+        raise EdgeError(f"{source} {rows!r} is not one of {', '.join(map(str, ROW_COUNTS))}")
+    return rows
+
+
+def in_every_row(low, high, rows):
+    """A span of the bottom row and its copy in every row above, odd rows flipped"""
+    spans = []
+    for row in range(rows):
+        base = row * template.ROW_HEIGHT
+        if row % 2:
+            low_y, high_y = base + template.ROW_HEIGHT - high, base + template.ROW_HEIGHT - low
+        else:
+            low_y, high_y = base + low, base + high
+        spans.append((round(low_y, 3), round(high_y, 3)))
+    return spans
+
+
 class Rules:
     """Template limits in database units"""
 
-    def __init__(self, dbu):
+    def __init__(self, dbu, rows=1):
         self.dbu = dbu
+        self.rows = check_rows(rows)
         half_rail = template.RAIL_WIDTH / 2
-        self.height = self.units(template.ROW_HEIGHT)
+        self.height = self.units(rows * template.ROW_HEIGHT)
         self.rail_low = self.units(half_rail)
-        self.rail_high = self.units(template.ROW_HEIGHT - half_rail)
+        self.rail_high = self.height - self.rail_low
+        self.inner_rails = [
+            (self.units(row * template.ROW_HEIGHT - half_rail),
+             self.units(row * template.ROW_HEIGHT + half_rail))
+            for row in range(1, rows)
+        ]
         self.break_activ = self.units(template.BREAK_ACTIV)
         self.break_other = self.units(template.BREAK_OTHER)
-        self.bands = {
-            "N": tuple(self.units(y) for y in template.N_BAND),
-            "P": tuple(self.units(y) for y in template.P_BAND),
-        }
-        self.strips = {
-            "N": tuple(self.units(y) for y in template.SHARED_N_STRIP),
-            "P": tuple(self.units(y) for y in template.SHARED_P_STRIP),
-        }
-        # Strap spans run from the rail to the far side of its band
+
+        # Name the bands that reach a side edge
+        if rows == 1:
+            bands = {
+                "N": (template.N_BAND, template.SHARED_N_STRIP),
+                "P": (template.P_BAND, template.SHARED_P_STRIP),
+            }
+        else:
+            # The PMOS loads of a double-height cell sit in NWell islands away from
+            # the side edges, so only the two N bands reach them.
+            lower, upper = in_every_row(*template.N_BAND, 2)
+            strip_lower, strip_upper = in_every_row(*template.SHARED_N_STRIP, 2)
+            bands = {"N": (lower, strip_lower), "upper N": (upper, strip_upper)}
+        self.bands = {name: self.span_units(band) for name, (band, _) in bands.items()}
+        self.strips = {name: self.span_units(strip) for name, (_, strip) in bands.items()}
+
+        # Run the straps from the bottom and top rails to the far side of their bands
+        bottom, top = self.bands
         self.strap_spans = {
-            "N": (self.rail_low, self.bands["N"][1]),
-            "P": (self.bands["P"][0], self.rail_high),
+            bottom: (self.rail_low, self.bands[bottom][1]),
+            top: (self.bands[top][0], self.rail_high),
         }
         self.column = tuple(self.units(x) for x in template.SHARED_CONT)
         self.gate = self.units(template.SHARED_GATE)
@@ -73,6 +110,14 @@ class Rules:
 
     def units(self, um):
         return round(um / self.dbu)
+
+    def span_units(self, span):
+        return tuple(self.units(y) for y in span)
+
+    def on_rail(self, y):
+        if not self.rail_low < y < self.rail_high:
+            return True
+        return any(low <= y <= high for low, high in self.inner_rails)
 
     def um(self, units):
         text = f"{units * self.dbu:.3f}".rstrip("0").rstrip(".")
@@ -114,7 +159,10 @@ class EdgeView:
         return self.layer(name) & db.Box(0, -FAR, FAR, FAR)
 
     def off_rails(self, region):
-        return region & db.Box(-FAR, self.rules.rail_low, FAR, self.rules.rail_high)
+        region = region & db.Box(-FAR, self.rules.rail_low, FAR, self.rules.rail_high)
+        for low, high in self.rules.inner_rails:
+            region -= db.Region(db.Box(-FAR, low, FAR, high))
+        return region
 
     def report(self, layer, what, x, y, limit, tail=None):
         """Record one violation at the view point (x, y)"""
@@ -160,7 +208,7 @@ def check_outside(view):
         for text in view.texts(index).each():
             if text.x >= 0:
                 continue
-            if on_rails and not rules.rail_low < text.y < rules.rail_high:
+            if on_rails and rules.on_rail(text.y):
                 continue
             view.report(name, f"label {text.string}", text.x, text.y, "0 (inside the cell)")
 
@@ -194,7 +242,7 @@ def check_shared_activ(view):
                         f"0 or {rules.um(rules.break_activ)}")
 
     # Sort edge contacts into bands
-    contacts = {"N": [], "P": []}
+    contacts = {band: [] for band in rules.bands}
     for polygon in (activ & db.Box(0, -FAR, 1, FAR)).merged().each():
         box = polygon.bbox()
         for band, (low, high) in rules.bands.items():
@@ -203,7 +251,7 @@ def check_shared_activ(view):
                 break
         else:
             bands = " or ".join(
-                f"{band} band y {rules.span(*rules.bands[band])}" for band in ("N", "P")
+                f"{band} band y {rules.span(*span)}" for band, span in rules.bands.items()
             )
             view.report("Activ", "edge contact", 0, box.bottom,
                         bands, tail=f"spans y {rules.span(box.bottom, box.top)}")
@@ -240,7 +288,7 @@ def check_shared(view):
     strap = (
         f"{rules.um(rules.gate)} unless a strap over the column within "
         f"{rules.um(rules.strap_reach)} and y "
-        + " or ".join(rules.span(*rules.strap_spans[band]) for band in ("N", "P"))
+        + " or ".join(rules.span(*span) for span in rules.strap_spans.values())
     )
     for polygon in view.off_rails(view.inside("Metal1")).each():
         box = polygon.bbox()
@@ -259,7 +307,7 @@ def check_shared(view):
 
 
 def cell_width(cell, rules):
-    """Width from the prBoundary box, which must sit at the origin"""
+    """Width from the prBoundary box, which must sit at the origin with the rules' height"""
     index = cell.layout().find_layer(*LAYERS["prBoundary"])
     outline = [] if index is None else list(db.Region(cell.begin_shapes_rec(index)).merged().each())
     if not outline:
@@ -270,16 +318,16 @@ def cell_width(cell, rules):
     if box.left != 0 or box.bottom != 0 or box.top != rules.height:
         raise EdgeError(
             f"cell {cell.name} prBoundary {box} is not at the origin with height "
-            f"{rules.um(rules.height)}"
+            f"{rules.um(rules.height)} ({rules.rows} {'row' if rules.rows == 1 else 'rows'})"
         )
     return box.right
 
 
-def check_edges(cell, left, right):
+def check_edges(cell, left, right, rows=1):
     for style in (left, right):
         if style not in STYLES:
             raise EdgeError(f"edge style {style!r} is not one of {', '.join(STYLES)}")
-    rules = Rules(cell.layout().dbu)
+    rules = Rules(cell.layout().dbu, rows)
     width = cell_width(cell, rules)
 
     violations = []
@@ -310,13 +358,13 @@ def read_cell(gds_path, cell_name):
     return layout, cell
 
 
-def check_gds(gds_path, cell_name, left, right):
+def check_gds(gds_path, cell_name, left, right, rows=1):
     _, cell = read_cell(gds_path, cell_name)
-    return check_edges(cell, left, right)
+    return check_edges(cell, left, right, rows)
 
 
-def cell_edges(cell_name, cells_dir=None):
-    """Edge styles (left, right) declared by a cell generator"""
+def load_generator(cell_name, cells_dir=None):
+    """Path and module of a cell generator"""
     cells_dir = CELLS_DIR if cells_dir is None else Path(cells_dir)
     path = cells_dir / cell_name / f"{cell_name}.py"
     if not path.is_file():
@@ -329,7 +377,12 @@ def cell_edges(cell_name, cells_dir=None):
         spec.loader.exec_module(module)
     except Exception as error:
         raise EdgeError(f"{path} cannot be imported: {error}") from error
+    return path, module
 
+
+def cell_edges(cell_name, cells_dir=None):
+    """Edge styles (left, right) declared by a cell generator"""
+    path, module = load_generator(cell_name, cells_dir)
     edges = getattr(module, "EDGES", None)
     if edges is None:
         raise EdgeError(f"{path} declares no EDGES")
@@ -338,14 +391,21 @@ def cell_edges(cell_name, cells_dir=None):
     return edges
 
 
+def cell_rows(cell_name, cells_dir=None):
+    """Rows spanned by a cell, 1 unless its generator declares ROWS"""
+    path, module = load_generator(cell_name, cells_dir)
+    return check_rows(getattr(module, "ROWS", 1), f"{path} ROWS")
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
-    if len(arguments) != 4:
-        print("usage: python -m itsal.edges GDS CELL LEFT RIGHT", file=sys.stderr)
+    if len(arguments) not in (4, 5):
+        print("usage: python -m itsal.edges GDS CELL LEFT RIGHT [ROWS]", file=sys.stderr)
         return 2
-    gds_path, cell_name, left, right = arguments
+    gds_path, cell_name, left, right, *count = arguments
+    rows = count[0] if count else "1"
     try:
-        violations = check_gds(gds_path, cell_name, left, right)
+        violations = check_gds(gds_path, cell_name, left, right, int(rows) if rows.isdigit() else rows)
     except EdgeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

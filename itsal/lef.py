@@ -21,7 +21,8 @@ BOUNDARY = (189, 4)
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
-USES.update({name: "BIAS" for name in template.BIAS_TRACKS})
+# LEF has no bias use, so the bias tracks are analog pins
+USES.update({name: "ANALOG" for name in template.BIAS_TRACKS})
 
 
 class LefError(Exception):
@@ -152,10 +153,10 @@ def _boundary(layout, cell):
             f"width {_number(box.width(), dbu)} of {cell.name} is not a multiple "
             f"of the site width {template.SITE_WIDTH}"
         )
-    if box.height() != row:
+    if box.height() not in (row, 2 * row):
         raise LefError(
-            f"height {_number(box.height(), dbu)} of {cell.name} is not the row "
-            f"height {template.ROW_HEIGHT}"
+            f"height {_number(box.height(), dbu)} of {cell.name} is neither the row "
+            f"height {template.ROW_HEIGHT} nor twice it"
         )
     return box
 
@@ -254,7 +255,7 @@ def _macro_lines(layout, cell, ports):
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {_number(box.width(), dbu)} BY {_number(box.height(), dbu)} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {template.SITE_NAME} ;",
+        f"  SITE {template.SITE_NAME if box.height() == round(template.ROW_HEIGHT / dbu) else template.DOUBLE_SITE_NAME} ;",
     ]
     for port, letter in ports:
         use = USES.get(port, "SIGNAL")
@@ -296,8 +297,8 @@ def write_lef(gds_path, cdl_path, out_path, cell=None):
 
 
 def write_site_lef(out_path):
-    """Write the SITE definition of the row template."""
-    site = template.SITE_NAME
+    """Write the SITE definitions of the row template, single and double height."""
+    site, double = template.SITE_NAME, template.DOUBLE_SITE_NAME
     lines = [
         SITE_HEADER,
         *PREAMBLE,
@@ -307,6 +308,12 @@ def write_site_lef(out_path):
         "  SYMMETRY Y ;",
         f"  SIZE {template.SITE_WIDTH} BY {template.ROW_HEIGHT} ;",
         f"END {site}",
+        "",
+        f"SITE {double}",
+        "  CLASS CORE ;",
+        "  SYMMETRY X Y ;",
+        f"  SIZE {template.SITE_WIDTH} BY {template.DOUBLE_HEIGHT} ;",
+        f"END {double}",
         "",
         "END LIBRARY",
     ]

@@ -5,6 +5,10 @@ SITE_NAME = "itsal_site"
 SITE_WIDTH = 0.48
 ROW_HEIGHT = 3.78
 
+# Source-coupled cells span two rows: VSS at 0, VDD at ROW_HEIGHT, VSS at the top
+DOUBLE_HEIGHT = round(2 * ROW_HEIGHT, 3)
+DOUBLE_SITE_NAME = "itsal_site_double"
+
 # Routing tracks: (direction, pitch, offset)
 TRACKS = {
     "Metal1": ("HORIZONTAL", 0.42, 0.0),

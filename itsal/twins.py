@@ -44,7 +44,7 @@ def twin_of(name, names):
 
 
 def schematic_devices(name, cells_dir=build.CELLS):
-    """Count the M lines of the cell's subcircuit in its own CDL"""
+    """Count the device fingers (ng times m of each M line) of the cell's subcircuit in its own CDL"""
     path = Path(cells_dir) / name / f"{name}.cdl"
     if not path.is_file():
         raise TwinError(f"{path} does not exist")
@@ -62,7 +62,11 @@ def schematic_devices(name, cells_dir=build.CELLS):
         elif keyword == ".ENDS" and count is not None:
             break
         elif count is not None and keyword.startswith("M"):
-            count += 1
+            factors = {key.lower(): value for key, _, value in (word.partition("=") for word in words[1:])}
+            try:
+                count += int(factors.get("ng", 1)) * int(factors.get("m", 1))
+            except ValueError as error:
+                raise TwinError(f"{path}: {words[0]} has a garbled ng or m: {error}") from error
     if count is None:
         raise TwinError(f"{path} has no subcircuit {name}")
     return count
@@ -123,7 +127,7 @@ def extract(path, name):
     """Extract the devices and nets of one cell with KLayout's netlist extractor"""
     layout, cell = read_cell(path, name)
     try:
-        width = edges.cell_width(cell, edges.Rules(layout.dbu)) * layout.dbu
+        width = edges.cell_width(cell, edges.Rules(layout.dbu, edges.cell_rows(name))) * layout.dbu
     except edges.EdgeError as error:
         raise TwinError(f"{path}: {error}") from error
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))

@@ -17,7 +17,11 @@ CASES = ROOT / "tests" / "cases" / "block"
 BLOCK = ROOT / "build" / "block"
 
 # Pins whose OpenROAD count on the access rows differs from the KLayout query, with the reason
-ACCESS_DIFFERENCES = {}
+ACCESS_DIFFERENCES = {
+    ("itsal_mux2scl_db_1", "Y"): "OpenROAD also lands on the load's drain and tie straps, 0.16 wide, which "
+                                 "cross Metal2 tracks only in the db cell's island (x 14.16, 18.96, 19.44)",
+    ("itsal_mux2scl_db_1", "Y_N"): "as Y, in the upper island",
+}
 
 
 def built(name):

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from itsal import edges
-from itsal.edges import EdgeError, check_edges, check_gds, cell_edges
+from itsal.edges import EdgeError, check_edges, check_gds, cell_edges, cell_rows
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 
@@ -17,6 +17,10 @@ WIDTH = 1920
 HEIGHT = 3780
 
 RAILS = [("Metal1", (0, -220, WIDTH, 220)), ("Metal1", (0, 3560, WIDTH, 4000))]
+
+# Double-height frame: VSS, VDD and VSS rails
+DOUBLE_HEIGHT = 2 * HEIGHT
+DOUBLE_RAILS = RAILS + [("Metal1", (0, DOUBLE_HEIGHT - 220, WIDTH, DOUBLE_HEIGHT + 220))]
 
 # Clean shared-edge source in both bands
 N_STRIP = ("Activ", (0, 300, 900, 600))
@@ -29,18 +33,31 @@ GATE = ("GatPoly", (360, 180, 490, 3600))
 SOURCE = [N_STRIP, P_STRIP, N_CONT, P_CONT, N_STRAP, P_STRAP, GATE]
 
 
-def replace(old, new):
-    return [new if shape == old else shape for shape in SOURCE]
+def replace(old, new, source=SOURCE):
+    return [new if shape == old else shape for shape in source]
 
 
-def build(shapes, side="left", boundary=True):
+def flipped(shape):
+    """Shape of the lower half copied into the upper half of a double-height cell"""
+    name, (left, bottom, right, top) = shape
+    return name, (left, DOUBLE_HEIGHT - top, right, DOUBLE_HEIGHT - bottom)
+
+
+# Clean double-height source: N strips in both halves, no P band at the edge
+LOWER_GATE = ("GatPoly", (360, 180, 490, 1700))
+LOWER_SOURCE = [N_STRIP, N_CONT, N_STRAP, LOWER_GATE]
+UPPER_N_STRIP, UPPER_N_CONT, UPPER_N_STRAP, UPPER_GATE = [flipped(shape) for shape in LOWER_SOURCE]
+DOUBLE_SOURCE = LOWER_SOURCE + [UPPER_N_STRIP, UPPER_N_CONT, UPPER_N_STRAP, UPPER_GATE]
+
+
+def build(shapes, side="left", boundary=True, rows=1):
     """Layout of one cell with the shapes drawn at the given side"""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("edge_case")
     if boundary:
-        cell.shapes(layout.layer(*edges.LAYERS["prBoundary"])).insert(db.Box(0, 0, WIDTH, HEIGHT))
-    for name, shape in RAILS + shapes:
+        cell.shapes(layout.layer(*edges.LAYERS["prBoundary"])).insert(db.Box(0, 0, WIDTH, rows * HEIGHT))
+    for name, shape in (RAILS if rows == 1 else DOUBLE_RAILS) + shapes:
         index = layout.layer(*edges.LAYERS[name])
         if name.endswith("text"):
             label, x, y = shape
@@ -54,9 +71,9 @@ def build(shapes, side="left", boundary=True):
     return layout
 
 
-def check(shapes, left, right, side="left", boundary=True):
-    layout = build(shapes, side, boundary)
-    return check_edges(layout.top_cell(), left, right)
+def check(shapes, left, right, side="left", boundary=True, rows=1):
+    layout = build(shapes, side, boundary, rows)
+    return check_edges(layout.top_cell(), left, right, rows)
 
 
 def styles(side, style):
@@ -147,6 +164,101 @@ def test_planted_case(side, name, style, shapes, fragment):
     assert any(fragment in violation for violation in violations), violations
 
 
+# Planted double-height cases, in the same form
+DOUBLE_CASES = [
+    # Shared edge
+    ("double shared clean", "shared", DOUBLE_SOURCE, None),
+    ("double shared lower half only", "shared", LOWER_SOURCE, None),
+    ("double shared upper N strip missing", "shared",
+     replace(UPPER_N_STRIP, ("Activ", (0, 6000, 900, 6900)), DOUBLE_SOURCE), "Activ upper N strip"),
+    ("double shared upper N strip to 7.25", "shared",
+     replace(UPPER_N_STRIP, ("Activ", (0, 6960, 900, 7250)), DOUBLE_SOURCE), "Activ upper N strip"),
+    ("double shared upper strip to N band bottom", "shared",
+     replace(UPPER_N_STRIP, ("Activ", (0, 5980, 900, 7260)), DOUBLE_SOURCE), None),
+    ("double shared upper strip past N band", "shared",
+     replace(UPPER_N_STRIP, ("Activ", (0, 5970, 900, 7260)), DOUBLE_SOURCE), "Activ edge contact"),
+    ("double shared P strip", "shared", DOUBLE_SOURCE + [P_STRIP], "Activ edge contact"),
+    ("double shared upper Cont 0.26", "shared",
+     replace(UPPER_N_CONT, ("Cont", (260, 7030, 420, 7190)), DOUBLE_SOURCE), "Cont outside the column"),
+    ("double shared upper Cont 0.08", "shared",
+     replace(UPPER_N_CONT, ("Cont", (80, 7030, 240, 7190)), DOUBLE_SOURCE), "Cont outside the column"),
+    ("double shared upper strap from 5.98", "shared",
+     replace(UPPER_N_STRAP, ("Metal1", (40, 5980, 300, 7560)), DOUBLE_SOURCE), None),
+    ("double shared upper strap from 5.97", "shared",
+     replace(UPPER_N_STRAP, ("Metal1", (40, 5970, 300, 7560)), DOUBLE_SOURCE), "Metal1 shape spanning y"),
+    ("double shared Metal1 off the middle rail", "shared",
+     DOUBLE_SOURCE + [("Metal1", (40, 3400, 300, 3780))], "Metal1 shape spanning y 3.4 to 3.56"),
+    ("double shared Metal1 above the middle rail", "shared",
+     DOUBLE_SOURCE + [("Metal1", (40, 3780, 300, 4010))], "Metal1 shape spanning y 4 to 4.01"),
+    ("double shared middle rail strap", "shared", DOUBLE_SOURCE + [("Metal1", (40, 3560, 300, 4000))], None),
+
+    # Break edge
+    ("double break Activ 0.20 upper", "break", [("Activ", (200, 6000, 900, 7000))], "Activ shape"),
+    ("double break Activ 0.21 upper", "break", [("Activ", (210, 6000, 900, 7000))], None),
+    ("double break upper GatPoly 0.08", "break", [("GatPoly", (80, 5900, 210, 7380))], "GatPoly shape"),
+    ("double break middle rail strap", "break", [("Metal1", (0, 3560, 160, 4000))], None),
+    ("double break strap below the middle rail", "break", [("Metal1", (0, 3550, 160, 3780))], "Metal1 shape"),
+    ("double break strap above the middle rail", "break", [("Metal1", (0, 3780, 160, 4010))], "Metal1 shape"),
+    ("double break top rail strap", "break", [("Metal1", (0, 7340, 160, 7560))], None),
+
+    # Either style
+    ("double shared rails outside", "shared",
+     DOUBLE_SOURCE + [("Metal1", (-100, 3560, WIDTH + 100, 4000)), ("Metal1 pin", (-100, 3560, 400, 4000)),
+                      ("Metal1 text", ("VDD", -50, 3780)), ("Metal1", (-100, 7340, WIDTH + 100, 7780)),
+                      ("Metal1 text", ("VSS", -50, 7560))], None),
+    ("double break middle rail outside", "break",
+     [("Metal1", (-100, 3560, WIDTH + 100, 4000)), ("Metal1 text", ("VDD", -50, 3780))], None),
+    ("double break Metal1 outside off the rails", "break",
+     [("Metal1", (-100, 4100, 400, 4300))], "Metal1 shape outside the cell"),
+    ("double break label outside off the rails", "break",
+     [("Metal1 text", ("A", -50, 5000))], "Metal1 text label A"),
+    ("double shared bias tracks", "shared",
+     DOUBLE_SOURCE + [(name, (0, y - 100, WIDTH, y + 100)) for y in (560, 3220, 4340, 7000)
+                      for name in ("Metal2", "Metal2 pin")], None),
+    ("double break Metal2 bias track outside", "break",
+     [("Metal2", (-10, 6900, WIDTH, 7100))], "Metal2 shape outside the cell"),
+]
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("name, style, shapes, fragment", DOUBLE_CASES, ids=[case[0] for case in DOUBLE_CASES])
+def test_planted_double_case(side, name, style, shapes, fragment):
+    violations = check(shapes, *styles(side, style), side, rows=2)
+    print(f"{name}, {side}: {len(violations)} violations")
+    if fragment is None:
+        assert violations == []
+        return
+    assert violations, f"{name} passed on the {side} edge"
+    assert all(violation.startswith(f"{side} {style}: ") for violation in violations), violations
+    assert any(fragment in violation for violation in violations), violations
+
+
+def test_double_message():
+    shapes = replace(UPPER_N_CONT, ("Cont", (260, 7030, 420, 7190)), DOUBLE_SOURCE)
+    violations = check(shapes, "shared", "break", rows=2)
+    print(violations)
+    assert violations == [
+        "left shared: Cont outside the column at (0.26, 7.03) is 0.26 um from the edge, "
+        "rule whole contact 0.09 to 0.25"
+    ]
+
+
+@pytest.mark.parametrize("drawn, declared, height", [(2, 1, "3.78"), (1, 2, "7.56")])
+def test_height_against_rows(drawn, declared, height):
+    layout = build([], rows=drawn)
+    print(f"{drawn} rows drawn, {declared} declared")
+    with pytest.raises(EdgeError, match=rf"height {height} \({declared} rows?\)"):
+        check_edges(layout.top_cell(), "break", "break", declared)
+
+
+@pytest.mark.parametrize("rows", [0, 3, "2", 2.0, True])
+def test_bad_rows(rows):
+    layout = build([])
+    print(f"rows {rows!r}")
+    with pytest.raises(EdgeError, match="not one of 1, 2"):
+        check_edges(layout.top_cell(), "break", "break", rows)
+
+
 @pytest.mark.parametrize("side, expected", [
     ("left", "left break: Activ shape at (0.2, 0.3) is 0.2 um from the edge, rule 0.21"),
     ("right", "right break: Activ shape at (1.72, 0.3) is 0.2 um from the edge, rule 0.21"),
@@ -230,6 +342,12 @@ def test_command_line(tmp_path, capsys):
     assert "left break: Cont shape" in capsys.readouterr().out
     assert edges.main([str(tmp_path / "none.gds"), "edge_case", "break", "break"]) == 2
     assert edges.main([str(clean), "edge_case", "break"]) == 2
+    assert edges.main([str(clean), "edge_case", "shared", "break", "1"]) == 0
+    assert edges.main([str(clean), "edge_case", "shared", "break", "2"]) == 2
+    assert edges.main([str(clean), "edge_case", "shared", "break", "two"]) == 2
+    double = write(build(DOUBLE_SOURCE, rows=2), tmp_path / "double.gds")
+    assert edges.main([str(double), "edge_case", "shared", "break", "2"]) == 0
+    assert edges.main([str(double), "edge_case", "shared", "break"]) == 2
 
 
 def test_module_entry(tmp_path):
@@ -265,3 +383,28 @@ def test_cell_edges_fails(tmp_path, text):
         generator(tmp_path, "itsal_inv_1", text)
     with pytest.raises(EdgeError):
         cell_edges("itsal_inv_1", tmp_path)
+
+
+@pytest.mark.parametrize("text, rows", [(None, 1), ("ROWS = 1\n", 1), ("ROWS = 2\n", 2)],
+                         ids=["absent", "one", "two"])
+def test_cell_rows(tmp_path, text, rows):
+    generator(tmp_path, "itsal_bufscl_1", 'EDGES = ("shared", "shared")\n' + (text or ""))
+    print(f"ROWS {text!r}: {rows}")
+    assert cell_rows("itsal_bufscl_1", tmp_path) == rows
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "ROWS = 3\n",
+    "ROWS = 0\n",
+    'ROWS = "2"\n',
+    "ROWS = 2.0\n",
+    "ROWS = True\n",
+    "ROWS = (2,)\n",
+    "raise RuntimeError('broken generator')\n",
+], ids=["missing module", "three", "zero", "string", "float", "bool", "tuple", "import error"])
+def test_cell_rows_fails(tmp_path, text):
+    if text is not None:
+        generator(tmp_path, "itsal_bufscl_1", text)
+    with pytest.raises(EdgeError):
+        cell_rows("itsal_bufscl_1", tmp_path)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from itsal import build
 from itsal.views import libcheck, liberty
 from itsal.views.libcheck import CheckError
 
@@ -24,8 +25,9 @@ SLOW = "slow_0p72V_m40C"
 CASE_LIBRARY = f"itsal_{SLOW}.lib"
 CASE_CELLS = ["itsal_inv_1", "itsal_mux2_sd_1", "itsal_tap_1", "itsal_tie_1"]
 
-# The cell list of make liberty; the kit reference is characterised but never written
-CELLS = sorted(path.name for path in (ROOT / "cells").iterdir() if (path / f"{path.name}.py").is_file())
+# The cell list of make liberty, which leaves out the source-coupled family for now; the kit
+# reference is characterised but never written
+CELLS = sorted(name for name in build.cell_names() if getattr(build.load_generator(name), "FAMILY", "static") != "scl")
 REFERENCE = "sg13g2_mux2_1"
 CORNERS = liberty.corner_names(LIMITS)
 

@@ -74,9 +74,9 @@ def test_twins_have_the_same_devices_and_nets(extracted, name):
         cdl = build.CELLS / extraction.name / f"{extraction.name}.cdl"
         devices = twins.schematic_devices(extraction.name)
         ports = sorted(port for port, _ in read_ports(cdl, extraction.name))
-        print(f"{extraction.name}: {devices} M lines, ports {' '.join(ports)}")
+        print(f"{extraction.name}: {devices} device fingers, ports {' '.join(ports)}")
         assert extraction.device_count() == devices
-        assert extraction.labels() == ports
+        assert sorted(set(extraction.labels())) == ports
 
 
 @pytest.mark.parametrize("name", SHARED)
@@ -86,7 +86,7 @@ def test_twins_differ_at_the_edges(layouts, extracted, name):
         declared = edges.cell_edges(cell)
         print(f"{cell}: left {declared[0]}, right {declared[1]}")
         assert declared == twins.EDGES[style]
-        assert edges.check_gds(layouts / f"{cell}.gds", cell, *declared) == []
+        assert edges.check_gds(layouts / f"{cell}.gds", cell, *declared, edges.cell_rows(cell)) == []
 
     # Check the sites saved
     shared, broken = extracted(name).width, extracted(twin).width

@@ -74,8 +74,9 @@ def coverage(key, reason, name, specs, goals, figures):
             raise HeldError(f"the configuration has no goal on {item}")
         if item in figures:
             return goals[item], item
-        if "on the schematic" not in reason:
-            raise HeldError(f"the report has no {item}, and the reason does not say 'on the schematic'")
+        if f"{item}.schematic" not in reason and "on the schematic" not in reason:
+            raise HeldError(f"the report has no {item}, and the reason names neither {item}.schematic "
+                            f"nor says 'on the schematic'")
         return goals[item], f"{item}.schematic"
     return None
 

@@ -1,0 +1,18 @@
+"""itsal_mux2scl_sd_1 layout"""
+
+from itsal.layout import scl
+
+SITES = scl.SITES["sd"]
+ROWS = 2
+EDGES = ("shared", "shared")
+FAMILY = "scl"
+FUNCTIONS = {"Y": "(!S & A0) | (S & A1)", "Y_N": "!((!S & A0) | (S & A1))"}
+
+
+def build():
+    return scl.build("itsal_mux2scl_sd_1", "mux2", "sd")
+
+
+if __name__ == "__main__":
+    import sys
+    build().save(sys.argv[1])

@@ -26,7 +26,7 @@ Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. `itsal_mux
 
 The transmission-gate multiplexers buffer A0 and A1 with inverters, so both data pins are gate loads, and pass the inverted data through two transmission gates to an output inverter. They are 11 sites (`sd`) and 12 sites (`db`) wide. Each transmission gate takes S on one device and its complement on the other, so both select nets must reach both gates from either side of the shared output node, and with poly and Metal1 alone that costs the room of two more sites than the static pair.
 
-Every multiplexer is wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Each `sd` cell shares one generator with its `db` twin (`itsal/layout/mux2.py`, `itsal/layout/mux2tg.py`), and `tests/test_twins.py` extracts both layouts with KLayout and holds them to the same devices and nets. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The source-coupled multiplexers `itsal_mux2scl_sd_1` and `itsal_mux2scl_db_1` and the buffer `itsal_bufscl_1` exist as schematics, chosen in ngspice before any layout (`doc/scl_design.rst`). They have one level of data pairs over NMOS switches whose gates take full-swing static levels, and they will be drawn double height, with VSS, VDD and VSS rails, because a load island fits only in the P band of such a cell (`doc/scl_floorplan.rst`). The replica bias cell `itsal_sclbias_1` exists as a schematic too: it takes `IREF` and a reference `VREF` at VDD − 0.20 V on its own pin, and drives `VBN` and `VBP` (`doc/scl_design.rst`, Bias cell). The source-coupled specification rows run in `signoff run` on the schematics with that bias cell and 2 pF of stripe on each bias net, over an `IREF` range of 100 nA to 1 µA; the bias cell's own rows add its loops' phase margin, settling, start-up and replica error. The sizing study keeps the ideal replica loop of `benches/ideal`. No source-coupled cell is drawn yet. `signoff/pending` lists every part of the request that is still missing.
+Every multiplexer is wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Each `sd` cell shares one generator with its `db` twin (`itsal/layout/mux2.py`, `itsal/layout/mux2tg.py`), and `tests/test_twins.py` extracts both layouts with KLayout and holds them to the same devices and nets. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The source-coupled multiplexers `itsal_mux2scl_sd_1` and `itsal_mux2scl_db_1` and the buffer `itsal_bufscl_1` exist as schematics, chosen in ngspice before any layout (`doc/scl_design.rst`). They have one level of data pairs over NMOS switches whose gates take full-swing static levels, and they are drawn double height (7.56 µm, 69 sites for the `sd` cells and 70 for `itsal_mux2scl_db_1`), with VSS, VDD and VSS rails, because a load island fits only in the P band of such a cell (`doc/scl_floorplan.rst`; `doc/scl_design.rst`, Drawn cells). `itsal/layout/scl.py` draws all three, and they pass `drc`, `lvs`, `abutment`, `pex`, `lef` and `original`. Magic's extraction has no NWell-to-substrate capacitance, so `make extract` adds one capacitor per load island to their netlists (`python -m itsal.scl.islands`, 6.88 fF an island) and `signoff` uses those through `extracted`. The replica bias cell `itsal_sclbias_1` exists as a schematic too: it takes `IREF` and a reference `VREF` at VDD − 0.20 V on its own pin, and drives `VBN` and `VBP` (`doc/scl_design.rst`, Bias cell). The source-coupled specification rows run in `signoff run` on the gates' extracted netlists with that bias cell's schematic and 2 pF of stripe on each bias net, over an `IREF` range of 100 nA to 1 µA, and `signoff` reports them as ROW/schematic until the bias cell is drawn; the bias cell's own rows add its loops' phase margin, settling, start-up and replica error. The sizing study keeps the ideal replica loop of `benches/ideal`. The bias cell and the source-coupled timing views are not built yet, and the block does not place the source-coupled cells yet. `signoff/pending` lists every part of the request that is still missing.
 
 ## Set-up
 
@@ -45,7 +45,7 @@ make test     # the same build, the unit tests, then signoff run signoff/itsal.t
 
 `signoff` is the project's sign-off tool and is not part of this repository. It is configured by `signoff/itsal.toml`, which includes the locked corners in `signoff/itsal.limits.toml`. The check is signed off only when the last line of `signoff run signoff/itsal.toml` reads `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that list is printed at the end of every CI run.
 
-A source-coupled row of `signoff/pending` (`itsal:spec:scl_<row>/schematic`, `itsal:spec:scl_<row>` with a figure, `itsal:goals:spec.scl_<row>`) states its measured figure as `<figure> [unit] against <bound>`, for example `least swing 140.9 mV against 165`, where the bound is the row's `min` or `max`. A goal row measured on the schematic must also say "on the schematic". After `signoff run`, `make held` fails when `build/signoff/itsal/report.json` shows a figure worse than its row states by more than half a unit in the last printed digit, and it names every row whose figure has improved so that you can update or remove it.
+A source-coupled row of `signoff/pending` (`itsal:spec:scl_<row>/schematic`, `itsal:spec:scl_<row>` with a figure, `itsal:goals:spec.scl_<row>`) states its measured figure as `<figure> [unit] against <bound>`, for example `least swing 140.9 mV against 165`, where the bound is the row's `min` or `max`. A goal row whose figure exists only as ROW/schematic must name that figure (`spec.scl_<row>.schematic`) or say "on the schematic". After `signoff run`, `make held` fails when `build/signoff/itsal/report.json` shows a figure worse than its row states by more than half a unit in the last printed digit, and it names every row whose figure has improved so that you can update or remove it.
 
 The whole `signoff run` of commit e77aec2 took 15 s of wall time (68 CPU-seconds) on an 8-core machine for the cells above and the routed block, and the whole `.ci/run` of that commit on a clean clone took 96 s there. With the one-level source-coupled rows on the schematics (484 ngspice runs, `doc/scl_design.rst`) and the floorplan sketches' DRC and placement tests, the clean-clone `.ci/run` of commit 82bd9cb took 219 s there, 90 s of it in the `spec` check. With the bias cell in every source-coupled bench and its own loop and start-up benches (516 ngspice runs per `signoff run`), the clean-clone `.ci/run` of commit fbf9c70 took 357 s there (36 CPU-minutes), 214 s of it in the `spec` check.
 
@@ -83,9 +83,10 @@ The netlist is final as written. No step buffers ports, repairs or resizes, and 
 | folder | holds |
 |---|---|
 | `cells/<cell>/` | the schematic `<cell>.cdl`, written as a netlist of the circuit, and the layout generator `<cell>.py` |
-| `itsal/layout/` | drawing primitives and the shared generators of the static and transmission-gate MUX2 pairs |
+| `itsal/layout/` | drawing primitives and the shared generators of the static and transmission-gate MUX2 pairs and of the double-height source-coupled cells |
 | `itsal/twins.py` | the KLayout extraction that compares each `sd` cell with its `db` twin |
-| `itsal/lef.py` | the LEF writer, which derives each abstract from the built layout |
+| `itsal/lef.py` | the LEF writer, which derives each abstract from the built layout; a double-height cell takes the site `itsal_site_double` |
+| `itsal/scl/islands.py` | the load-island capacitors of the source-coupled cells' extracted netlists |
 | `itsal/edges.py` | the side-edge rule check of the row template |
 | `itsal/char/` | the characteriser |
 | `itsal/views/` | the Liberty, Verilog and datasheet writers |
