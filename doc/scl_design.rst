@@ -761,11 +761,16 @@ Run counts
    * - ``tests/test_scl_bias_second_opinion.py``
      - 9
      - ``make test``
+   * - ``tests/test_scl_island_delay.py``
+     - 2
+     - ``make test``
 
 The five ``signoff`` benches, 516 runs, took 214 s of the ``spec`` check in the
 clean-clone ``.ci/run`` of commit fbf9c70 on 8 cores; that whole run took
 357 s and 36 CPU-minutes, within the 60 minutes on 2 cores of the plan's
-budget. The three benches of the ideal loop took 90 s of it at commit 82bd9cb.
+budget. On the drawn gates' extracted netlists the same runs took 321 s of
+the ``spec`` check in the clean-clone ``.ci/run`` of commit edcc5bc, whose
+whole run took 465 s on 8 cores. The three benches of the ideal loop took 90 s of it at commit 82bd9cb.
 The sizing study took 1,011 s on 8 cores. ``tests/test_scl_summary.py`` holds the ``signoff`` benches to 1,000
 runs per ``signoff run``.
 

@@ -1,15 +1,14 @@
 """Source-coupled cell layout"""
 
-import klayout.db as db
+import math
 
 from itsal import template as t
-from itsal.layout.draw import CONT, CONT_ACTIV, CONT_GATE, CONT_M1_END, CONT_POLY, GATE_END, VIA, Drawer, dbu
+from itsal.layout.draw import CONT, CONT_ACTIV, CONT_GATE, CONT_M1_END, CONT_POLY, GATE_END, VIA, Drawer
 
 # Sizes of the chosen gate
 TAIL_LENGTH = 6.0
 TAIL_FINGER = 1.0
 TAIL_FINGERS = 2            # per N band, so four per tail half
-DATA_FINGER = 1.0
 DATA_FINGERS = 3
 SWITCH_WIDTH = 0.50
 LOAD_LENGTH = 2.0
@@ -26,9 +25,8 @@ WELL_SPACE = 1.80           # NW.b1
 PSD_P = 0.18                # pSD.c
 PSD_GATE = 0.30             # pSD.i
 POLY_CONT_ACTIV = 0.14      # Cnt.e
-POLY_SPACE = 0.18           # Gat.b
 METAL_SPACE = 0.18          # M1.b
-RAIL_SPACE = 0.22           # M1.e beside the 0.44 rails
+METAL_AREA = 0.09           # M1.d
 VIA_METAL = VIA + 0.02      # V1.c on both sides
 VIA_M2_END = 0.05           # M2.c1
 
@@ -43,7 +41,7 @@ SWITCH_ACTIV = (2.00, round(2.00 + SWITCH_WIDTH, 3))
 TAIL_BAR = (0.87, 1.07)                 # Metal2, clear of VBN by M2.b
 SOURCE_BAR = (2.05, 2.25)               # Metal2, the pair sources
 FAR_BAR = (2.46, 2.66)                  # Metal2, drains of the far output
-TOP_TRACK = (3.14, 3.30)                # Metal1, the near output
+TOP_TRACK = (3.14, 3.30)                # Metal1, the near output, M1.e (0.22) below the VDD rail
 PIN_ROW = t.PIN_VIA_Y[1]
 OUTPUT_ROW = t.PIN_VIA_Y[2]
 INPUT_BAR = (1.66, 1.79)                # GatPoly joining a device's fingers, Gat.b above the tail gates
@@ -68,12 +66,13 @@ ISLAND_Y = (round(t.N_BAND[0] + SWITCH_WIDTH + WELL_N, 3), round(t.ROW_HEIGHT - 
 
 SITES = {"sd": 69, "db": 70}
 
-# Nets of each half: switch gate, far input, near input, near output, far output
+# Nets of each half: the switch gate, the input whose drain is on the other half's output (far),
+# the input whose drain is on this half's output (near), and this half's output
 HALVES = {
-    "mux2": ({"switch": "S", "far": "A1", "near": "A1_N", "output": "Y", "other": "Y_N"},
-             {"switch": "S_N", "far": "A0_N", "near": "A0", "output": "Y_N", "other": "Y"}),
-    "buf": ({"switch": "VDD", "far": "A", "near": "A_N", "output": "Y", "other": "Y_N"},
-            {"switch": None, "far": None, "near": None, "output": "Y_N", "other": "Y"}),
+    "mux2": ({"switch": "S", "far": "A1", "near": "A1_N", "output": "Y"},
+             {"switch": "S_N", "far": "A0_N", "near": "A0", "output": "Y_N"}),
+    "buf": ({"switch": "VDD", "far": "A", "near": "A_N", "output": "Y"},
+            {"switch": None, "far": None, "near": None, "output": "Y_N"}),
 }
 
 
@@ -98,15 +97,12 @@ class Cell(Drawer):
     def label(self, layer, net, x, y):
         super().label(layer, net, x, self.y(y))
 
-    def via(self, x, y, along_x=False):
-        """Via1 centred at (x, y), with Metal1 and Metal2 landings whose end caps run along y or x."""
+    def via(self, x, y):
+        """Via1 centred at (x, y) with its Metal1 landing; the Metal2 is the bar or track above it"""
         half = VIA / 2
         self.box("Via1", x - half, y - half, x + half, y + half)
         side, end = VIA_METAL / 2, half + CONT_M1_END
-        if along_x:
-            self.box("Metal1", x - end, y - side, x + end, y + side)
-        else:
-            self.box("Metal1", x - side, y - end, x + side, y + end)
+        self.box("Metal1", x - side, y - end, x + side, y + end)
 
     def column(self, x, bottom, top):
         """Contacts over one source/drain column and the Metal1 over them"""
@@ -270,11 +266,13 @@ def switch(cell, net):
     # Lift the drain onto the source bar, with Metal1 enough for M1.d
     centre = drain + CONT / 2
     cell.via(centre, sum(SOURCE_BAR) / 2)
-    cell.box("Metal1", centre - VIA_METAL / 2, bottom + CONT_ACTIV - CONT_M1_END, centre + VIA_METAL / 2, 2.435)
+    landing = bottom + CONT_ACTIV - CONT_M1_END
+    length = math.ceil(METAL_AREA / VIA_METAL / 0.005) * 0.005
+    cell.box("Metal1", centre - VIA_METAL / 2, landing, centre + VIA_METAL / 2, round(landing + length, 3))
 
-    # Tie the buffer's gate to the VDD rail over the drain
+    # Tie the buffer's gate to the VDD rail through a contact over the drain, just below the rail
     if net == "VDD":
-        contact = round(t.ROW_HEIGHT - t.RAIL_WIDTH / 2 - 0.26, 3)
+        contact = round(t.ROW_HEIGHT - t.RAIL_WIDTH / 2 - CONT - 0.10, 3)
         cell.gate(gate, bottom - GATE_END, contact + CONT + CONT_POLY)
         cell.box("GatPoly", gate, contact - CONT_POLY, drain + CONT + CONT_POLY, contact + CONT + CONT_POLY)
         cell.cont(drain, contact)
@@ -289,7 +287,7 @@ def switch(cell, net):
 
 
 def pair(cell, nets):
-    """Both data devices in one strip with shared sources; return the columns' centres by role."""
+    """Both data devices in one strip with shared sources; return the columns by role."""
     columns = [round(STRIP + CONT_ACTIV, 3)]
     gates = []
     for _ in range(2 * DATA_FINGERS):
