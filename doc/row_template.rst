@@ -162,8 +162,8 @@ exactly the Act.b space between the two Activ shapes.
 Double-height cells
 -------------------
 
-The source-coupled cells and the bias cell ``itsal_sclbias_1`` span two rows.
-Their prBoundary runs from y = 0 to 7.56, and their generators declare
+The source-coupled multiplexers and buffer span two rows, and the bias cell
+``itsal_sclbias_1`` will too. Their prBoundary runs from y = 0 to 7.56, and their generators declare
 ``ROWS = 2`` beside ``EDGES``. A generator without ``ROWS`` draws a
 single-height cell. The upper half is the lower half flipped about y = 3.78
 (y becomes 7.56 − y), so the cell has three Metal1 rails of the usual width:
