@@ -52,6 +52,9 @@ BUT ut 0 V = 8.617333e-5*(temper + 273.15)
 * Where Newton's iterations miss the operating point, ngspice finds it by a
 * transient from 0 V, held for 2 ms, ten times the slowest start that scl_start
 * has measured
+* The extracted bias cell's transient from 0 V can stall on VBN; 10 TOhm from every node to
+* ground lets it through, at 0.08 pA a node
+option rshunt=1e13
 optran 1 1 1 1u 2m 0
 option abstol=1e-15
 let swings = vector(12)

@@ -55,6 +55,9 @@ XP1 pt vbn 0 0 sg13_lv_nmos w=4u l=6u ng=4
 * Where Newton's iterations miss the operating point, ngspice finds it by a
 * transient from 0 V, held for 2 ms, ten times the slowest start that scl_start
 * has measured
+* The extracted bias cell's transient from 0 V can stall on VBN; 10 TOhm from every node to
+* ground lets it through, at 0.08 pA a node
+option rshunt=1e13
 optran 1 1 1 1u 2m 0
 option abstol=1e-15 method=gear
 * The operating point that the starts must reach: .op, then held for tstop, so
@@ -84,7 +87,7 @@ set thi = "$&t_hi"
 alterparam level=0
 reset
 * reset takes the options back to the netlist's
-option abstol=1e-15 method=gear
+option abstol=1e-15 method=gear rshunt=1e13
 tran $tm $ts uic
 let ie = abs(-i(vpd)/$iop - 1)
 let n = length(ie)

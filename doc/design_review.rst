@@ -52,10 +52,11 @@ a row's test comes with a later part, the table says so.
        ``scl_chain``, and the plain-load bench
        ``benches/scl_loads/plain.sp``. The least swing of the two-level
        multiplexer missed its bound, and row 15 covers the swing of the
-       one-level gate. The same rows now run on the drawn gates' extracted
-       netlists with the bias cell: 163.3 to 233.7 mV, and 163.3 to
-       233.3 mV in the chain, so both least-swing rows miss by 1.7 mV and
-       are listed in ``signoff/pending``.
+       one-level gate. The same rows now run on the extracted gates and bias
+       cell: outside ss, −40 °C the gates swing 172.8 to 248.9 mV (one
+       sample above ``VSW_MAX``) and the chain 174.7 to 232.9 mV; at ss,
+       −40 °C some samples leave the bias cell off its operating point.
+       Both misses are listed in ``signoff/pending``.
    * - 2
      - The planned 7 ns per stage held for the rising output only. The
        falling output needed 15 to 40 ns into 5 fF at 100 nA, and its 20 to
@@ -189,8 +190,10 @@ benches named in the last column cover each case on them.
      - ``scl_replica_error_low`` and ``scl_replica_error_high`` (bench
        ``scl_gate``) read the low output of a real ``itsal_mux2scl_sd_1``
        driven by the bias cell, at both corners, both temperatures and both
-       ``IREF`` ends with 30 samples: −33.8 to 36.6 mV against −35 to 40 mV,
-       met on the extracted gates with the bias cell's schematic.
+       ``IREF`` ends with 30 samples, on the extracted gates and bias cell:
+       −25.4 to 25.0 mV against −35 to 40 mV outside ss, −40 °C, but up to
+       199.8 mV there, where 11 of 60 runs leave the bias cell off its
+       operating point. The miss is listed in ``signoff/pending``.
    * - 11
      - A long, narrow PMOS held in triode by ``VBP`` acts as a resistor over
        only about 1.4:1 of current, and its low end needs ``VBP`` near 0 V.
@@ -214,9 +217,9 @@ benches named in the last column cover each case on them.
        ``symmetric_wide.sp`` keep it as a failing case. ``scl_pm_vbn`` and
        ``scl_pm_vbp`` (bench ``scl_loop``) hold each bias loop to 60° at both
        corners, both temperatures, both ``IREF`` ends and 0 and 2 pF of
-       stripe with the chosen bulk-drain load: least 85.4° and 69.1°, met on
-       the bias cell's schematic with the drawn gates' extracted netlists on
-       its stripes.
+       stripe with the chosen bulk-drain load: least 80.7° and 65.1°, met on
+       the extracted bias cell with the drawn gates' extracted netlists on its
+       stripes.
    * - 13
      - The stack-headroom rule had no solution as written and tested the
        wrong devices. With both levels on, the upper and lower V_DS add up
@@ -229,8 +232,8 @@ benches named in the last column cover each case on them.
        low output included. The row ``scl_headroom_select`` left with the
        move to the one-level gate (row 14), and the rows
        ``scl_headroom_tail`` and ``scl_headroom_data`` of ``scl_gate``
-       remain and run on the drawn gates' extracted netlists: the tail keeps
-       at least 3.98 U_T, and the data device 1.85 U_T at tt, 125 °C and
+       remain and run on the extracted gates and bias cell: the tail keeps
+       at least 4.05 U_T, and the data device 1.75 U_T at tt, 125 °C and
        100 nA, a miss listed in ``signoff/pending`` (row 14).
 
 At the ss corner and 0.72 V, the bench ``benches/clamp_temperature.sp``
@@ -285,8 +288,8 @@ comes with a later part, the row says so.
        ``python -m itsal.scl.sizing`` writes keeps the two-level candidates
        with the figures that rejected them. The row ``scl_headroom_select``
        left, because no steering pair sits under the data pairs any more. On
-       the drawn gates' extracted netlists with the bias cell the tail keeps
-       at least 3.98 U_T. The data device keeps 1.85 U_T at tt, 125 °C and
+       the extracted gates and bias cell the tail keeps at least 4.05 U_T.
+       The data device keeps 1.75 U_T at tt, 125 °C and
        100 nA, because no sizing meets both the data row and the steering
        row at 125 °C, and that miss is listed in ``signoff/pending``.
    * - 15
@@ -301,9 +304,11 @@ comes with a later part, the row says so.
        30 samples at both corners. The tail and load sizes come from the
        sizing table. With tail halves of 4.00/6.00 the least swing is
        168.1 mV (tt, −40 °C, 1 µA) with the ideal loop. Tail halves of
-       4.00/8.00 failed LU.b in the floorplan sketch. On the drawn gates'
-       extracted netlists with the bias cell the least swing is 163.3 mV
-       (ss, −40 °C, 1 µA), 1.7 mV short and listed in ``signoff/pending``.
+       4.00/8.00 failed LU.b in the floorplan sketch. On the extracted
+       gates and bias cell the swing stays above 172.8 mV outside ss,
+       −40 °C, where some samples leave the bias cell off its operating
+       point; both that and one sample's 255.8 mV at ss, −40 °C, 1 µA are
+       listed in ``signoff/pending``.
    * - 16
      - A diode-connected ``VBN`` reference sits at its own V_GS of 0.14 V,
        while the tail of a gate sits near 0.27 V at 125 °C and 100 nA.
@@ -313,9 +318,11 @@ comes with a later part, the row says so.
      - The reference device of the bias cell carries ``IREF`` at the tail
        voltage of a gate.
      - ``scl_iss_low`` and ``scl_iss_high`` (bench ``scl_gate``) with the
-       bias cell at every condition and sample: 0.912 to 1.104 ``IREF``
-       against 0.85 to 1.15, met on the extracted gates with the bias cell's
-       schematic.
+       bias cell at every condition and sample, on the extracted gates and
+       bias cell: 0.89 to 1.12 ``IREF`` outside ss, −40 °C, against 0.85 to
+       1.15, and −0.92 to 18.1 ``IREF`` there, where some samples leave the
+       bias cell off its operating point. The miss is listed in
+       ``signoff/pending``.
    * - 17
      - A pending row can hide a regression. Halving the tail widths of
        ``itsal_bufscl_1`` moved the pending swing row from 140.9 to 88 mV and
@@ -351,8 +358,8 @@ comes with a later part, the row says so.
        pass ``drc`` (between taps) and ``abutment`` in ``signoff run``, and
        ``tests/test_scl_layout.py`` holds their island clearances, which the
        kit's deck cannot see once a load's source is on VDD. The block flow
-       does not make double-height rows yet, so ``routed`` waits for the
-       block.
+       makes double-height rows and places the three cells and the bias cell
+       on them, and ``routed`` passes with 0 route violations.
    * - 19
      - ``VSW_MIN`` left out the input offset of the pair. A 0.50/0.13 pair
        with an offset of 21.6 mV (1 σ) steers 98.6 % of the tail at 0 σ and

@@ -307,6 +307,59 @@ drawn: ``VBN``'s own capacitance (the tails of the cell and of every gate, and
 the stripe) is the ``VBN`` loop's dominant pole, and ``VBP``'s is the ``VBP``
 loop's.
 
+Layout of the bias cell
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``itsal/layout/sclbias.py`` draws the cell double height on the template of
+the gates, 304 sites (145.92 µm) wide and 1,103.2 µm² in area. It holds five
+sections from left to right, and the long devices set its width: four tail
+halves of 4.00/6.00 and 60 µm of thick-oxide gate in the start-up chain.
+
+.. list-table:: Sections of ``itsal_sclbias_1``
+   :header-rows: 1
+
+   * - Section
+     - Sites
+     - Holds
+   * - replica path
+     - 70
+     - MTR0, MTR1 at both ends, MSR, MDR and the load MLR in its island, drawn
+       as the lower half of ``itsal_mux2scl_db_1`` with one data device
+   * - substrate tie
+     - 2
+     - a tie to VSS in both N bands, for LU.b inside the cell
+   * - CMOS section
+     - 160
+     - below the middle rail: MAP1, MAP2 under MAPP1, MAPP2 (interleaved),
+       MAR1, MAR2 under MARP1, MARP2, MAN1, MAN2 under MANP1, MANP2, MNO and
+       MNQ, and MNM, MNS; above it: the ``VBN``-gated fingers of MANT, MAPT
+       and MART, then MS3, and MSP, MS2 and MS1 in their own NWell; three
+       thick-oxide devices of the chain in each N band beside a second tie
+   * - substrate tie
+     - 2
+     - as above
+   * - reference path
+     - 70
+     - MTI0, MTI1, MSI and MDI; MDI's drain is the ``IREF`` pin
+
+The CMOS section's nets are routed by ``itsal/layout/route.py``. Each
+terminal climbs on Metal1 to a Metal2 track, or to a Metal3 track over a
+Via1 and Via2 stack on a 0.72 µm Metal2 pad, in its own half of the cell. A
+net takes the first free track that keeps M1.b, M2.b and M3.b to every other
+net, and the generator takes the first of a fixed list of routing orders
+that routes every net. Four nets cross the middle rail on GatPoly in gaps of
+the lower PMOS row (SP, SR and SN to their tails above, and the chain's SL2).
+Each PMOS strip moves right until its terminals keep 0.50 µm from those of
+the NMOS under it, so that no climb crosses another net's terminal. The
+thick-oxide chain keeps its ThickGateOx 0.43 µm from the VSS edges, half of
+TGO.e, because a flipped copy of the cell brings its own chain. The cell uses
+Metal3 inside, which its LEF marks as obstruction.
+
+The replica's island has no label, because REP is no port. ``itsal.scl.islands``
+names it from the bulk of the one PMOS whose bulk is neither VDD nor
+another island's net, and gives it 6.88 fF like the gates' islands. The
+VDD NWells of the CMOS section carry no island capacitor.
+
 Stripe capacitance
 ~~~~~~~~~~~~~~~~~~
 
@@ -332,13 +385,12 @@ T/(1 + T) in the same way. For the ``VBP`` loop this holds only as far as the
 ``VBP`` amplifier passes both its inputs alike: its mirror pole sits on the
 replica's side alone. The step overshoot below checks it at the least margin.
 
-Results on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~
+Results
+~~~~~~~
 
-The bias cell has no layout yet, so these rows run on its schematic. Their
-benches load ``VBN`` and ``VBP`` with the gates' extracted netlists. The
-figures come from the ``signoff run`` of the commit that draws the gates;
-``tests/cases/held/real.json`` keeps that run's figures.
+These rows run on the extracted netlists of the bias cell and of the gates
+on its stripes. The figures come from the ``signoff run`` of the commit that
+draws the bias cell; ``tests/cases/held/real.json`` keeps that run's figures.
 
 .. list-table:: Bias cell rows
    :header-rows: 1
@@ -352,68 +404,77 @@ figures come from the ``signoff run`` of the commit that draws the gates;
    * - ``scl_pm_vbn``
      - ``scl_loop``
      - ≥ 60°
-     - 85.4 to 90.3°
-     - 87.4 to 89.2°
+     - 80.7 to 89.3°
+     - 85.2 to 88.2°
      - met
    * - ``scl_pm_vbp``
      - ``scl_loop``
      - ≥ 60°
-     - 73.5 to 88.3°
-     - 69.1 to 99.0°
+     - 67.2 to 87.4°
+     - 65.1 to 98.2°
      - met
    * - ``scl_settle_vbn``
      - ``scl_loop``
      - ≤ 100 µs after a 20 % ``IREF`` step
-     - 1.16 to 10.0 µs
-     - 0.56 to 3.74 µs
+     - 1.42 to 12.4 µs
+     - 0.67 to 4.25 µs
      - met
    * - ``scl_settle_vbp``
      - ``scl_loop``
      - ≤ 100 µs
-     - 0.79 to 15.9 µs
-     - 0.47 to 5.73 µs
+     - 1.08 to 17.8 µs
+     - 0.55 to 6.16 µs
      - met
    * - ``scl_replica_error_low``, ``scl_replica_error_high``
      - ``scl_gate``
      - −35 to 40 mV
-     - −25.3 to 31.1 mV
-     - −33.8 to 36.6 mV
-     - met
+     - −22.8 to 199.8 mV
+     - −30.1 to 199.5 mV
+     - missed at ss, −40 °C
    * - ``scl_bias_current``
      - ``scl_gate``
      - ≤ 2 ``IREF``
-     - 1.83 to 1.88
-     - 1.73 to 1.77
+     - 1.73 to 1.94
+     - 1.69 to 1.74
      - met
    * - ``scl_start_current``
      - ``scl_start``
      - ≤ 1 %
-     - ≤ 0.0079 %
-     - ≤ 0.0015 %
-     - met
+     - see below
+     - see below
+     - one run gives no value
    * - ``scl_start_low``
      - ``scl_start``
      - ≤ 1 mV
-     - ≤ 0.0042 mV
-     - ≤ 0.0010 mV
-     - met
+     - see below
+     - see below
+     - one run gives no value
    * - ``scl_start_time``
      - ``scl_start``
      - ≤ 500 µs
-     - 13.1 to 39.8 µs
-     - 3.9 to 54.1 µs
-     - met
+     - see below
+     - see below
+     - one run gives no value
    * - ``scl_one_solution``
      - ``scl_start``
      - ≤ 1 %
-     - ≤ 0.0057 %
-     - ≤ 0.0028 %
-     - met
+     - see below
+     - see below
+     - one run gives no value
 
-The least ``VBN`` margin is 85.4° at tt, −40 °C, 100 nA with no stripe; the
-least ``VBP`` margin is 69.1° at ss, −40 °C, 1 µA with no stripe. The largest
-replica error is 36.6 mV (ss, −40 °C, 1 µA, a mismatch sample). The bias
-cell draws 1.73 to 1.88 ``IREF`` from VDD besides ``IREF`` itself.
+The least ``VBN`` margin is 80.7° at tt, −40 °C, 100 nA with no stripe; the
+least ``VBP`` margin is 65.1° at ss, −40 °C, 1 µA with no stripe. The bias
+cell draws 1.69 to 1.94 ``IREF`` from VDD besides ``IREF`` itself. The start-up
+bench gives no value at ss, 125 °C, 1 µA, where its measure ``t_lo`` finds
+nothing, so its four rows stand open in ``signoff/pending``.
+
+At ss and −40 °C the extracted cell fails in some mismatch samples: 11 of 60
+``scl_gate`` runs there leave a gate's low output at VDD (replica error up to
+199.8 mV), ``I_SS`` reaches −0.92 to 18.1 ``IREF`` in others, and 23 of 60
+``scl_chain`` runs there never switch the fourth stage. Outside ss, −40 °C
+the replica error stays within −25.4 to 25.0 mV and ``I_SS`` within 0.89 to
+1.12 ``IREF``. These rows are listed in ``signoff/pending`` with their
+figures.
 
 ``scl_start`` feeds ``IREF`` from a PMOS mirror at VDD, as a block's reference
 delivers it, so the ``IREF`` node cannot rise above VDD. It starts the cell
@@ -497,17 +558,18 @@ benches.
 Results
 -------
 
-Every row below runs on the gates' extracted netlists, with their island
-capacitors, at both locked corners, at −40 °C and 125 °C, at 100 nA and 1 µA,
-with 30 mismatch samples at each condition, with the bias cell driving ``VBN``
-and ``VBP``. The bias cell has no layout yet, so it runs on its schematic, and
-``signoff`` reports each row as ROW/schematic until it has one. The steering
-row runs at 125 °C on nominal devices with its fixed offset. Source-coupled
-specification table lists each row's least and greatest value at every
-condition. The figures here come from the ``signoff run`` of the commit that
-draws the gates; ``tests/cases/held/real.json`` keeps its figures.
+Every row below runs on the extracted netlists of the gates, with their
+island capacitors, and of the bias cell that drives ``VBN`` and ``VBP``, at
+both locked corners, at −40 °C and 125 °C, at 100 nA and 1 µA, with 30
+mismatch samples at each condition. The steering row runs at 125 °C on
+nominal devices with its fixed offset. Source-coupled specification table
+lists each row's least and greatest value at every condition. The figures
+here come from the ``signoff run`` of the commit that draws the bias cell;
+``tests/cases/held/real.json`` keeps its figures. The table gives each row's
+range outside ss, −40 °C, where the bias cell fails in some samples (Bias
+cell, Results).
 
-.. list-table:: Specification rows on the extracted gates
+.. list-table:: Specification rows on the extracted cells, outside ss, −40 °C
    :header-rows: 1
 
    * - Row
@@ -519,74 +581,71 @@ draws the gates; ``tests/cases/held/real.json`` keeps its figures.
    * - ``scl_swing_min``, ``scl_swing_max``
      - ``scl_gate``
      - 165 to 240 mV
-     - 167.5 to 225.2 mV
-     - 163.3 to 233.7 mV
-     - least swing missed at 1 µA
+     - 172.8 to 244.4 mV
+     - 175.7 to 248.9 mV
+     - greatest swing missed
    * - ``scl_headroom_tail``
      - ``scl_gate``
      - ≥ 3 U_T
-     - ≥ 7.47 U_T
-     - ≥ 3.98 U_T
+     - ≥ 7.82 U_T
+     - ≥ 4.91 U_T
      - met
    * - ``scl_headroom_data``
      - ``scl_gate``
      - ≥ 3 U_T
-     - ≥ 1.85 U_T
-     - ≥ 3.84 U_T
+     - ≥ 1.75 U_T
+     - ≥ 3.85 U_T
      - missed at 125 °C
    * - ``scl_iss_low``, ``scl_iss_high``
      - ``scl_gate``
      - 0.85 to 1.15 ``IREF``
-     - 0.912 to 1.104
-     - 0.929 to 1.078
-     - met
+     - 0.894 to 1.101
+     - 0.892 to 1.117
+     - met outside ss, −40 °C
    * - ``scl_steering``
      - ``scl_steer``
      - ≤ 165 mV at 125 °C
-     - ≤ 151.0 mV
+     - ≤ 150.9 mV
      - ≤ 161.4 mV
      - met
    * - ``scl_chain_swing_min``, ``scl_chain_swing_max``
      - ``scl_chain``
      - 165 to 240 mV
-     - 164.9 to 226.4 mV
-     - 163.3 to 233.3 mV
-     - least swing missed
+     - 174.7 to 221.5 mV
+     - 177.2 to 232.9 mV
+     - met outside ss, −40 °C
    * - ``scl_stage_delay``
      - ``scl_chain``
      - ≤ 100 ns
-     - 38.3 to 56.1 ns
-     - 4.35 to 6.31 ns
-     - met
+     - 39.4 to 54.2 ns
+     - 4.54 to 6.14 ns
+     - met outside ss, −40 °C
    * - ``scl_stage_energy``
      - ``scl_chain``
      - ≤ 10 fJ
-     - 2.78 to 4.14 fJ
-     - 3.02 to 4.69 fJ
-     - met
+     - 3.11 to 4.14 fJ
+     - 3.48 to 4.64 fJ
+     - met outside ss, −40 °C
 
 ``IREF`` in these rows is the current that enters the bias cell's ``IREF``
 pin, measured there, because the benches' PMOS mirror delivers 0.95 to 1.0 of
 its nominal value. With the bias cell in place of the bench's diode, ``I_SS``
-stays within 0.912 to 1.104 ``IREF`` over every condition and sample, against
-0.819 to 1.480 with the diode. The spread that is left is the mismatch between
+stays within 0.892 to 1.117 ``IREF`` outside ss, −40 °C, against 0.819 to
+1.480 with the diode. The spread that is left is the mismatch between
 a gate's tail and the bias cell's reference tail.
 
 The bias cell's own replica and reference tails add their mismatch to each
-gate's, so the swing spreads wider than with the ideal loop. On the extracted
-gates the least swing is 163.3 mV (ss, −40 °C, 1 µA, sample 20) and the
-greatest 233.7 mV, and the chain's least swing is also 163.3 mV (sample 17),
-so both least-swing rows miss ``VSW_MIN`` by 1.7 mV and are listed in
-``signoff/pending``. The nominal swing is 201.63 mV on the schematic and on
-the extracted netlist alike, and the spread is 12 to 13 mV (1 σ) on both.
-The extracted netlist holds each finger as its own device, so every finger
-draws its own mismatch, and the 240 samples of a row reach 3 σ on one side.
-On the schematic the same row had 0.8 mV to spare. The sizing study's lever
-is the load's area: a 4.00/2.00 load lifted the least swing by about 10 mV
-with the ideal loop, at a longer stage delay and a wider island.
+gate's, so the swing spreads wider than with the ideal loop. One mismatch
+sample (22) swings 241.4 to 255.8 mV at four conditions, above ``VSW_MAX``;
+the nominal swing is 201.6 mV. The extracted netlists hold each finger as its
+own device, so every finger draws its own mismatch, and with a spread of 12
+to 13 mV (1 σ) 240 samples reach 3 σ. On the gates' schematics with the
+schematic bias cell the window held with 0.8 and 1.4 mV to spare. The sizing
+study's lever is the load's area: a 4.00/2.00 load lifted the least swing by
+about 10 mV with the ideal loop, at a longer stage delay and a wider island.
 
 The islands and the wiring slow the chain: the stage delay at 100 nA is
-38.3 to 56.1 ns on the extracted gates against 23.3 to 35.8 ns on the
+39.4 to 54.2 ns on the extracted cells against 23.3 to 35.8 ns on the
 schematics, and the energy per stage grows with it.
 
 The chain bench drives four ``itsal_bufscl_1`` stages from an ideal source and
@@ -613,7 +672,7 @@ missed the data row by 0.93 U_T with the bench's diode (2.07 U_T), whose tail
 drew up to 1.48 ``IREF`` at 125 °C. The bias cell holds ``I_SS`` near ``IREF``
 there, which lowers the data device's V_GS, and the miss grew to 1.35 U_T on
 the schematic (1.65 U_T at tt, 125 °C, 100 nA, sample 23). On the extracted
-gates it is 1.15 U_T (1.85 U_T, same condition and sample). The miss is listed in
+cells it is 1.25 U_T (1.75 U_T at the same condition, sample 22). The miss is listed in
 ``signoff/pending``.
 
 Sizing study

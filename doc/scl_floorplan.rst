@@ -236,5 +236,5 @@ y = 0, 7.56, 15.12 and 22.68, each over an N row and the FS row above it.
 ``detailed_placement`` moved three copies from off-grid starts onto double
 rows, beside two inverters, a multiplexer and two taps, and
 ``check_placement`` passed. The block flow (``flow/block.tcl``) makes its rows
-with ``-site`` only, so it must also pass ``-additional_sites`` before it can
-place a source-coupled cell.
+the same way and fixes the drawn source-coupled cells and the bias cell on its
+double rows (README, Block).

@@ -2,8 +2,8 @@
 
 namespace eval itsal {
   # Keep the core on the site and track grids: x margins in whole sites, y in whole rows
-  variable die_area {0 0 33.60 22.68}
-  variable core_area {4.80 3.78 28.80 18.90}
+  variable die_area {0 0 192.00 37.80}
+  variable core_area {4.80 3.78 187.20 34.02}
 
   variable strap_pitch_x 9.60
   variable strap_offset_x 2.16
@@ -16,6 +16,12 @@ namespace eval itsal {
   # Put shared-edge cells against the end cells, the inverter turned so its shared edge faces the row end
   variable fixed {
     u_end_mux 5.76 3.78 R0
-    u_end_inv 26.40 7.56 R180
+    u_end_inv 184.80 7.56 R180
+  }
+
+  # Line up the double-height cells from the left end cell of the upper two double rows, one tap apart
+  variable double_rows {
+    2 {u_bias u_scl_buf}
+    3 {u_scl_sd u_scl_db}
   }
 }

@@ -108,8 +108,9 @@ def activ_problems(layout, rows):
         problems.append(f"NMOS Activ {in_um(cell, polygon.bbox())} within {SIDE_CLEAR} of a side edge "
                         f"between y {low} and {high}")
 
-    # Keep PMOS inside NWell
-    for polygon in ((activ & psd) - region(cell, "NWell")).each():
+    # Keep PMOS inside NWell; P+ Activ that no gate crosses outside NWell is a substrate tie
+    outside = ((activ & psd) - region(cell, "NWell")).interacting(region(cell, "GatPoly"))
+    for polygon in outside.each():
         problems.append(f"PMOS Activ {in_um(cell, polygon.bbox())} outside NWell")
     return problems
 
@@ -338,12 +339,19 @@ DOUBLE_ACTIV = [("Activ", (0, 0.30, 0.90, 0.60)), ("Activ", (0, 6.96, 0.90, 7.26
     (("Activ", (1.30, 7.00, 1.50, 7.27)), "within 0.3 of the top or bottom edge"),
     (("Activ", (0.80, 2.00, 1.00, 2.40)), None),
     (("pSD", (0.80, 1.00, 1.00, 1.40)), "PMOS Activ (0.8,1;1,1.4) outside NWell"),
+    (("tie", (0.80, 1.00, 1.00, 1.40)), None),
 ], ids=["clean", "NMOS 0.62", "NMOS 0.61", "NMOS 0.61 right", "N band top", "upper N band bottom",
-        "past N band", "bottom 0.29", "top 7.27", "NMOS mid-cell", "PMOS outside NWell"])
+        "past N band", "bottom 0.29", "top 7.27", "NMOS mid-cell", "PMOS outside NWell", "substrate tie"])
 def test_planted_double_activ(shape, fragment):
-    shapes = DOUBLE_ACTIV + ([] if shape is None else [shape])
-    if shape and shape[0] == "pSD":
+    shapes = DOUBLE_ACTIV + ([] if shape is None or shape[0] == "tie" else [shape])
+    if shape and shape[0] in ("pSD", "tie"):
         shapes.append(("Activ", shape[1]))
+    if shape and shape[0] == "tie":
+        shapes.append(("pSD", shape[1]))
+    if shape and shape[0] == "pSD":
+        # A gate across the P+ Activ makes it a transistor, not a substrate tie
+        x1, y1, x2, y2 = shape[1]
+        shapes.append(("GatPoly", ((x1 + x2) / 2 - 0.05, y1 - 0.18, (x1 + x2) / 2 + 0.05, y2 + 0.18)))
     problems = activ_problems(planted(2, shapes), 2)
     print(problems)
     if fragment is None:

@@ -72,12 +72,13 @@ def test_spec_row_that_states_a_figure_reads_the_layout_figure(capsys):
 
 
 # Catch a regression under a pending row
-def test_halved_tails_in_the_real_run_fail(capsys):
-    assert run("real_swing_88.json", "signoff/pending", "signoff/itsal.toml") == 1
+def test_fallen_headroom_in_the_real_run_fails(capsys):
+    assert run("real_headroom_fallen.json", "signoff/pending", "signoff/itsal.toml") == 1
     rows = verdicts(capsys.readouterr().out)
-    assert "reported 88.0" in rows["itsal:goals:spec.scl_swing_min"]
-    assert "FAIL" in rows["itsal:goals:spec.scl_swing_min"]
-    assert rows["itsal:spec:scl_headroom_data/schematic"].endswith("held")
+    assert "reported 0.88" in rows["itsal:goals:spec.scl_headroom_data"]
+    assert "FAIL" in rows["itsal:goals:spec.scl_headroom_data"]
+    assert "FAIL" in rows["itsal:spec:scl_headroom_data"]
+    assert rows["itsal:spec:scl_replica_error_high"].endswith("held")
 
 
 # Fail on missing and garbled inputs

@@ -272,3 +272,45 @@ def test_rerun_refused(tmp_path, capsys):
     assert run(gds, output, tmp_path / "again") == 1
     assert "already holds Cisland_Y" in capsys.readouterr().err
     assert not (tmp_path / "again").exists()
+
+
+# Islands of the bias cell: an unlabelled load island and VDD wells
+def find_with(tmp_path, specs, bulks):
+    path = draw_cell(tmp_path / f"{CELL}.gds", specs)
+    layout, top = islands.read_layout(path, CELL)
+    return islands.find_islands(layout, top, islands.junction_terms(), bulks)
+
+
+def test_unlabelled_island_takes_the_one_free_bulk(tmp_path):
+    found = find_with(tmp_path, [(1.0, 6.12, 1.77, {"names": ()})], ["REP", "VDD"])
+    print([(island.net, round(island.capacitance, 3)) for island in found])
+    assert [island.net for island in found] == ["REP"]
+
+
+@pytest.mark.parametrize("bulks", [["VDD"], ["REP", "OTHER", "VDD"]])
+def test_unlabelled_island_without_one_free_bulk(tmp_path, bulks):
+    print(f"unlabelled island with PMOS bulks {bulks}")
+    with pytest.raises(islands.IslandError, match="without a label"):
+        find_with(tmp_path, [(1.0, 6.12, 1.77, {"names": ()})], bulks)
+
+
+def test_labelled_island_leaves_the_free_bulk(tmp_path):
+    specs = [(1.0, 6.12, 1.77, {"names": ("Y",)}), (9.5, 6.12, 1.77, {"names": ()})]
+    found = {island.net for island in find_with(tmp_path, specs, ["Y", "REP", "VDD"])}
+    print(found)
+    assert found == {"Y", "REP"}
+
+
+def test_vdd_well_skipped_where_pmos_have_their_bulk_on_vdd(tmp_path):
+    specs = [(1.0, 6.12, 1.77, {"names": ("Y",)}), (9.5, 4.0, 1.77, {"tie_to_vdd": True})]
+    found = find_with(tmp_path, specs, ["Y", "VDD"])
+    print([island.net for island in found])
+    assert [island.net for island in found] == ["Y"]
+    with pytest.raises(islands.IslandError, match="VDD net"):
+        find_with(tmp_path, specs, ["Y"])
+
+
+def test_pmos_bulks_of_a_netlist():
+    text = (".subckt c A Y VDD VSS\nX0 Y A VDD VDD sg13_lv_pmos w=1u l=1u\n"
+            "X1 VDD A REP REP sg13_lv_pmos w=1u l=1u\nX2 Y A VSS VSS sg13_lv_nmos w=1u l=1u\n.ends c\n")
+    assert islands.pmos_bulks(text, "c") == ["REP", "VDD"]

@@ -6,34 +6,52 @@ namespace eval itsal {
     return [expr {round($value * [[ord::get_db_block] getDbUnitsPerMicron])}]
   }
 
-  # Draw one bias net: a Metal2 stripe on its track in every row, one Metal4 strap, one pin
+  # Make a Via2 no taller than the stripe, because Via2_XX stands 5 nm beyond it and comes 0.205 from the
+  # source-coupled cells' Metal2 at the edge of the keep-out band
+  proc stripe_via {half} {
+    set block [ord::get_db_block]
+    set via [$block findVia itsal_bias_via2]
+    if {$via != "NULL"} { return $via }
+    set tech [[ord::get_db] getTech]
+    set via [odb::dbVia_create $block itsal_bias_via2]
+    set cut [um 0.095]
+    set end [expr {$cut + [um 0.05]}]
+    odb::dbBox_create $via [$tech findLayer Metal2] -$end -$half $end $half
+    odb::dbBox_create $via [$tech findLayer Via2] -$cut -$cut $cut $cut
+    odb::dbBox_create $via [$tech findLayer Metal3] -$end -$half $end $half
+    return $via
+  }
+
+  # Draw one bias net: a Metal2 stripe on its track in every single row, joined by one Metal4 strap
   proc bias_net {name strap_x} {
     set block [ord::get_db_block]
     set tech [[ord::get_db] getTech]
     set metal2 [$tech findLayer Metal2]
     set metal3 [$tech findLayer Metal3]
     set metal4 [$tech findLayer Metal4]
-    set via2 [$tech findVia Via2_XX]
     set via3 [$tech findVia Via3_YY]
 
-    # Make the net special so that the router keeps off it
+    # Take the net that the bias cell drives, and make it special so that the router keeps off it
     set net [$block findNet $name]
     if {$net == "NULL"} {
-      set net [odb::dbNet_create $block $name]
+      error "the netlist has no bias net $name"
     }
     $net setSpecial
     $net setSigType ANALOG
     set wire [odb::dbSWire_create $net ROUTED]
 
     set half [expr {[um $::itsal::bias_width] / 2}]
+    set via2 [stripe_via $half]
     set x [um $strap_x]
     set strap_half [expr {[um $::itsal::bias_strap_width] / 2}]
     set patch_x [um 0.30]
     set patch_y [um 0.15]
     set low ""
+    set high ""
 
-    # Run the stripe along each row, mirrored in flipped rows
+    # Run the stripe along each single row, mirrored in flipped rows; the double rows lie over the same tracks
     foreach row [$block getRows] {
+      if {[[$row getSite] getName] != $::itsal::site} { continue }
       set box [$row getBBox]
       set offset [dict get $::itsal::bias_tracks $name]
       if {[$row getOrient] == "MX"} {
@@ -48,23 +66,12 @@ namespace eval itsal {
         [expr {$x + $patch_x}] [expr {$y + $patch_y}] STRIPE
       odb::dbSBox_create $wire $via3 $x $y STRIPE
       if {$low == "" || $y < $low} { set low $y }
+      if {$high == "" || $y > $high} { set high $y }
     }
 
-    # Run the strap to the top edge of the die and pin it there
-    set die [$block getDieArea]
-    set top [$die yMax]
+    # Join the stripes with the strap from the lowest to the highest
     odb::dbSBox_create $wire $metal4 [expr {$x - $strap_half}] [expr {$low - $patch_y}] \
-      [expr {$x + $strap_half}] $top STRIPE
-    set term [$block findBTerm $name]
-    if {$term == "NULL"} {
-      set term [odb::dbBTerm_create $net $name]
-    }
-    $term setIoType INPUT
-    $term setSigType ANALOG
-    set pin [odb::dbBPin_create $term]
-    odb::dbBox_create $pin $metal4 [expr {$x - $strap_half}] [expr {$top - [um 1.0]}] \
-      [expr {$x + $strap_half}] $top
-    $pin setPlacementStatus FIRM
+      [expr {$x + $strap_half}] [expr {$high + $patch_y}] STRIPE
   }
 }
 

@@ -42,6 +42,7 @@ def template_tcl():
     bias = " ".join(f"{name} {y}" for name, y in template.BIAS_TRACKS.items())
     lines += [
         f"  variable site {template.SITE_NAME}",
+        f"  variable double_site {template.DOUBLE_SITE_NAME}",
         f"  variable site_width {template.SITE_WIDTH}",
         f"  variable row_height {template.ROW_HEIGHT}",
         f"  variable rail_width {template.RAIL_WIDTH}",

@@ -15,8 +15,11 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
     "prBoundary": (189, 4),
 }
 

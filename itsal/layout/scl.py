@@ -87,15 +87,20 @@ class Cell(Drawer):
         super().__init__(name, sites)
         self.height = t.DOUBLE_HEIGHT
         self.flipped = False
+        self.x0 = 0.0
+
+    def section(self, x0, width):
+        """Draw what follows as a cell of the given width starting at x0"""
+        self.x0, self.width = x0, width
 
     def y(self, value):
         return round(self.height - value, 3) if self.flipped else value
 
     def box(self, layer, x1, y1, x2, y2):
-        super().box(layer, x1, self.y(y1), x2, self.y(y2))
+        super().box(layer, x1 + self.x0, self.y(y1), x2 + self.x0, self.y(y2))
 
     def label(self, layer, net, x, y):
-        super().label(layer, net, x, self.y(y))
+        super().label(layer, net, x + self.x0, self.y(y))
 
     def via(self, x, y):
         """Via1 centred at (x, y) with its Metal1 landing; the Metal2 is the bar or track above it"""

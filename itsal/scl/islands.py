@@ -178,8 +178,9 @@ def read_layout(gds_path, cell):
     return layout, top
 
 
-def find_islands(layout, top, junction):
-    """Return the NWell islands of a flat cell with their nets and capacitance"""
+def find_islands(layout, top, junction, bulks=()):
+    """Return the NWell islands of a flat cell with their nets and capacitance. An island whose net has no
+    label takes the one PMOS bulk net of bulks that no labelled island has."""
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     # Take the drawn layers
@@ -223,6 +224,7 @@ def find_islands(layout, top, junction):
     # Collect each net's wells and labels
     unit = layout.dbu
     islands = []
+    unlabelled = []
     for net in circuit.each_net():
         wells = extractor.shapes_of_net(net, nwell, True).merged()
         if wells.is_empty():
@@ -236,20 +238,49 @@ def find_islands(layout, top, junction):
             box = well.bbox()
             where = f"NWell island at ({box.left * unit:.3f}, {box.bottom * unit:.3f}) um of {top.name}"
             if "VDD" in labels:
+                # A VDD well holds PMOS with their bulk on VDD; a load island never does
+                if "VDD" in bulks:
+                    continue
                 raise IslandError(f"{where} is on the VDD net ({', '.join(sorted(labels))})")
             if not labels:
-                raise IslandError(f"{where} is on a net without a label")
+                unlabelled.append((where, well, box))
+                continue
             if len(labels) > 1:
                 raise IslandError(f"{where} is on a net with labels {', '.join(sorted(labels))}")
             name = next(iter(labels))
             if name in RAILS:
                 raise IslandError(f"{where} is on the {name} net")
-            area = well.area() * unit * unit
-            perimeter = well.perimeter() * unit
-            islands.append((box.bottom, box.left, Island(
-                net=name, width=box.width() * unit, height=box.height() * unit, area=area,
-                perimeter=perimeter, capacitance=junction.area * area + junction.perimeter * perimeter)))
+            islands.append((box.bottom, box.left, measure(name, well, box, unit, junction)))
+
+    # Name an unlabelled island from the bulk of its load
+    left = sorted(set(bulks) - set(RAILS) - {island.net for _, _, island in islands})
+    for where, well, box in unlabelled:
+        if len(unlabelled) != 1 or len(left) != 1:
+            raise IslandError(f"{where} is on a net without a label, and the netlist's PMOS bulks leave "
+                              f"{', '.join(left) or 'no net'} for {len(unlabelled)} such islands")
+        islands.append((box.bottom, box.left, measure(left[0], well, box, unit, junction)))
     return [island for _, _, island in sorted(islands, key=lambda entry: entry[:2])]
+
+
+def measure(name, well, box, unit, junction):
+    area = well.area() * unit * unit
+    perimeter = well.perimeter() * unit
+    return Island(net=name, width=box.width() * unit, height=box.height() * unit, area=area,
+                  perimeter=perimeter, capacitance=junction.area * area + junction.perimeter * perimeter)
+
+
+def pmos_bulks(text, cell, path="netlist"):
+    """Bulk nets of the cell's PMOS devices"""
+    lines = text.splitlines()
+    start, end = find_subcircuit(lines, cell, path)
+    bulks = set()
+    for card in _join_cards("\n".join(lines[start + 1:end])):
+        words = card.split()
+        if words[0][0].upper() in "XM" and any(word.lower() == "sg13_lv_pmos" for word in words):
+            nodes = _nodes(card)
+            if len(nodes) >= 4:
+                bulks.add(nodes[3])
+    return sorted(bulks)
 
 
 def _nodes(card):
@@ -357,11 +388,12 @@ def write_atomically(path, text):
 def process(cell, gds_folder, extracted_folder, junction):
     """Return the islands of a cell and its annotated netlist text"""
     layout, top = read_layout(Path(gds_folder) / f"{cell}.gds", cell)
-    islands = find_islands(layout, top, junction)
+    netlist = Path(extracted_folder) / f"{cell}.spice"
+    text = read_netlist(netlist)
+    islands = find_islands(layout, top, junction, pmos_bulks(text, cell, netlist))
     if not islands:
         raise IslandError(f"{cell} has no NWell island")
-    netlist = Path(extracted_folder) / f"{cell}.spice"
-    return islands, annotate(read_netlist(netlist), cell, islands, netlist)
+    return islands, annotate(text, cell, islands, netlist)
 
 
 def main(argv=None):

@@ -26,7 +26,7 @@ Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. `itsal_mux
 
 The transmission-gate multiplexers buffer A0 and A1 with inverters, so both data pins are gate loads, and pass the inverted data through two transmission gates to an output inverter. They are 11 sites (`sd`) and 12 sites (`db`) wide. Each transmission gate takes S on one device and its complement on the other, so both select nets must reach both gates from either side of the shared output node, and with poly and Metal1 alone that costs the room of two more sites than the static pair.
 
-Every multiplexer is wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Each `sd` cell shares one generator with its `db` twin (`itsal/layout/mux2.py`, `itsal/layout/mux2tg.py`), and `tests/test_twins.py` extracts both layouts with KLayout and holds them to the same devices and nets. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The source-coupled multiplexers `itsal_mux2scl_sd_1` and `itsal_mux2scl_db_1` and the buffer `itsal_bufscl_1` exist as schematics, chosen in ngspice before any layout (`doc/scl_design.rst`). They have one level of data pairs over NMOS switches whose gates take full-swing static levels, and they are drawn double height (7.56 µm, 69 sites for the `sd` cells and 70 for `itsal_mux2scl_db_1`), with VSS, VDD and VSS rails, because a load island fits only in the P band of such a cell (`doc/scl_floorplan.rst`; `doc/scl_design.rst`, Drawn cells). `itsal/layout/scl.py` draws all three, and they pass `drc`, `lvs`, `abutment`, `pex`, `lef` and `original`. Magic's extraction has no NWell-to-substrate capacitance, so `make extract` adds one capacitor per load island to their netlists (`python -m itsal.scl.islands`, 6.88 fF an island) and `signoff` uses those through `extracted`. The replica bias cell `itsal_sclbias_1` exists as a schematic too: it takes `IREF` and a reference `VREF` at VDD − 0.20 V on its own pin, and drives `VBN` and `VBP` (`doc/scl_design.rst`, Bias cell). The source-coupled specification rows run in `signoff run` on the gates' extracted netlists with that bias cell's schematic and 2 pF of stripe on each bias net, over an `IREF` range of 100 nA to 1 µA, and `signoff` reports them as ROW/schematic until the bias cell is drawn; the bias cell's own rows add its loops' phase margin, settling, start-up and replica error. The sizing study keeps the ideal replica loop of `benches/ideal`. The bias cell and the source-coupled timing views are not built yet, and the block does not place the source-coupled cells yet. `signoff/pending` lists every part of the request that is still missing.
+Every multiplexer is wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Each `sd` cell shares one generator with its `db` twin (`itsal/layout/mux2.py`, `itsal/layout/mux2tg.py`), and `tests/test_twins.py` extracts both layouts with KLayout and holds them to the same devices and nets. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The source-coupled multiplexers `itsal_mux2scl_sd_1` and `itsal_mux2scl_db_1` and the buffer `itsal_bufscl_1` were chosen in ngspice before any layout (`doc/scl_design.rst`). They have one level of data pairs over NMOS switches whose gates take full-swing static levels, and they are drawn double height (7.56 µm, 69 sites for the `sd` cells and 70 for `itsal_mux2scl_db_1`), with VSS, VDD and VSS rails, because a load island fits only in the P band of such a cell (`doc/scl_floorplan.rst`; `doc/scl_design.rst`, Drawn cells). `itsal/layout/scl.py` draws all three, and they pass `drc`, `lvs`, `abutment`, `pex`, `lef` and `original`. Magic's extraction has no NWell-to-substrate capacitance, so `make extract` adds one capacitor per load island to their netlists (`python -m itsal.scl.islands`, 6.88 fF an island) and `signoff` uses those through `extracted`. The replica bias cell `itsal_sclbias_1` takes `IREF` and a reference `VREF` at VDD − 0.20 V on its own pin, and drives `VBN` and `VBP` (`doc/scl_design.rst`, Bias cell). `itsal/layout/sclbias.py` draws it double height, 304 sites wide, with its own substrate ties and a generated routing of its CMOS section on Metal2 and Metal3 (`itsal/layout/route.py`), and it passes the same drawn checks. The source-coupled specification rows run in `signoff run` on the extracted netlists of the gates and the bias cell with 2 pF of stripe on each bias net, over an `IREF` range of 100 nA to 1 µA; the bias cell's own rows add its loops' phase margin, settling, start-up and replica error. The sizing study keeps the ideal replica loop of `benches/ideal`. The routed block places all four cells. The source-coupled timing views are not built yet. `signoff/pending` lists every part of the request that is still missing.
 
 ## Set-up
 
@@ -63,18 +63,37 @@ The characteriser `itsal.char` simulates the netlist that `signoff extract` writ
 
 ## Block
 
-`make block` places and routes `block/every_cell.v`, a block that instantiates every row cell of the sign-off configuration, with OpenROAD. `build/platform/` is assembled first from the kit's ORFS platform (technology LEF and layer map) and the project's own scripts in `flow/platform/`, with the tracks and bias tracks written from `itsal/template.py`.
+`make block` places and routes `block/every_cell.v`, a block that instantiates every row cell of the sign-off configuration, the source-coupled cells and their bias cell included, with OpenROAD. `build/platform/` is assembled first from the kit's ORFS platform (technology LEF and layer map) and the project's own scripts in `flow/platform/`, with the tracks and bias tracks written from `itsal/template.py`.
 
 | step | script | what it does |
 |---|---|---|
-| floorplan | `flow/block.tcl`, `flow/every_cell.tcl` | rows of `itsal_site` and the template's tracks; the floorplan puts `itsal_mux2_sd_1` and a flipped `itsal_inv_1` with their shared edges against row-end cells |
-| taps | `flow/platform/tapcell.tcl` | `itsal_tap_1` every 18 µm and at both ends of every row |
+| floorplan | `flow/block.tcl`, `flow/every_cell.tcl` | single rows of `itsal_site`, double rows of `itsal_site_double` over them and the template's tracks; the double-height cells are fixed in the two upper double rows, and `itsal_mux2_sd_1` and a flipped `itsal_inv_1` are put with their shared edges against row-end cells |
+| taps | `flow/platform/tapcell.tcl` | `itsal_tap_1` every 18 µm and at both ends of every single row, and against both sides of every double-height cell |
 | power | `flow/platform/pdn.tcl` | Metal1 rails on the cell rails, straps on Metal4 and Metal5 |
-| bias | `flow/platform/bias_grid.tcl` | `VBN` and `VBP` stripes on each row's Metal2 bias tracks, strapped on Metal4 to block pins |
-| place and route | `flow/block.tcl` | global and detailed placement, fill, global and detailed routing |
+| bias | `flow/platform/bias_grid.tcl` | `VBN` and `VBP` stripes on each single row's Metal2 bias tracks, joined by one Metal4 strap for each net |
+| place and route | `flow/block.tcl` | initial global placement (Nesterov placement diverges beside the wide fixed bias cell), detailed placement, fill, global and detailed routing |
 | GDS | `itsal/block/stream.py` | the routed DEF with every cell's own GDS, for `signoff`'s `routed` check |
 
-The netlist is final as written. No step buffers ports, repairs or resizes, and every instance and net is `dont_touch`. `itsal/block/report.py` compares the routed DEF with the written netlist and writes `build/block/summary.json` with the detailed-route violations, the routed wirelength and the flow time.
+The die is 192.00 by 37.80 µm and the core holds eight single rows, 380 sites long, so that the bias cell (304 sites) and the buffer fit one double row with a tap at each side. `initialize_floorplan -site itsal_site -additional_sites itsal_site_double` makes the single rows, N and FS in turn from the bottom of the core, and a double row over each N row and the FS row above it, so a double-height cell always sits on VSS, VDD and VSS rails. The placer does not move the double-height cells. `flow/every_cell.tcl` lists them by double row in `double_rows`, and `flow/block.tcl` fixes them from the row's left end cell onwards, one tap width apart, before the taps go in. `tapcell` works on the single rows only and leaves out every tap that would overlap a fixed cell, so `flow/platform/tapcell.tcl` then puts an `itsal_tap_1` against each side of every double-height cell in both of its rows. The source-coupled cells carry no tie, and LU.b needs a tie on both sides of them.
+
+| instance | cell | inputs | outputs |
+|---|---|---|---|
+| `u_bias` | `itsal_sclbias_1` | `IREF`, `VREF` (block pins) | `VBN`, `VBP` |
+| `u_scl_buf` | `itsal_bufscl_1` | `d0`, `d0_n` (block pins) | `q`, `q_n` |
+| `u_scl_sd` | `itsal_mux2scl_sd_1` | A0 from `q`, `q_n`; A1 from `d1`, `d1_n` (block pins); S from `s`, S_N from `s_n` of `u_sel_inv` | `y_scl_sd`, `y_scl_sd_n` (block pins) |
+| `u_scl_db` | `itsal_mux2scl_db_1` | A0 from `y_scl_sd`, `y_scl_sd_n`; A1 from `q`, `q_n`; S from `t`, S_N from `t_n` of `u_sel_inv_t` | `y_scl_db`, `y_scl_db_n` (block pins) |
+
+The bias nets `VBN` and `VBP` are driven by `u_bias` inside the block and are not block pins. You bring the reference current to `IREF` and VDD − 0.20 V to `VREF`. `flow/platform/bias_grid.tcl` makes each bias net special, so the router keeps off it, and draws a Metal2 stripe along its bias track in every single row, mirrored in the FS rows. The stripes lie exactly on the full-width `VBN` and `VBP` pins of both halves of every double-height cell (y = 0.56, 3.22, 4.34 and 7.00 in the cell), so the cells are connected where they sit. One Metal4 strap for each net (x = 13.68 for `VBN`, 14.64 for `VBP`) drops through Via2 and a Metal3 patch to the stripe of every row and joins them. The strap's Via2 is drawn no taller than the stripe, because the kit's `Via2_XX` stands 5 nm beyond it and comes closer than M2.b to the source-coupled cells' Metal2 at the edge of the keep-out band.
+
+The netlist is final as written. No step buffers ports, repairs or resizes, and every instance and net is `dont_touch`. The source-coupled cells and the bias cell have no Liberty yet, so the flow reads the static cells' library only and `link_design` takes the others from their LEF as cells without timing (warning ORD-2011). No step of the flow needs their timing. `itsal/block/report.py` compares the routed DEF with the written netlist and writes `build/block/summary.json` with the detailed-route violations, the routed wirelength and the flow time.
+
+`itsal/block/bias.py` reads the routed DEF with the LEF of the platform and follows each bias net through its stripes, vias and strap to the pin shapes of every instance on it. It fails when a pin shape does not reach the bias cell's own piece, when the net is driven by more or fewer than one instance, or when a bias shape touches VDD, VSS or the other bias net. You can run it by hand:
+
+```
+python -m itsal.block.bias build/block/6_final.def --lef build/platform/sg13g2_tech.lef build/platform/lef/*.lef
+```
+
+`tests/test_block.py` holds every source-coupled instance to both bias nets, the double-height cells to double rows with a tap at each side, and the planted copy `tests/cases/block/bias_cut.def`, whose `VBN` stripe is cut between `u_scl_sd` and `u_scl_db`, to a failure.
 
 `make access` counts the access points of every signal pin twice. `flow/pin_access.tcl` places each cell alone and runs OpenROAD's `pin_access`, and `itsal/access.py` queries the LEF shapes with KLayout. `tests/test_block.py` compares the two on the template's Via1 rows and holds every pin to at least two points.
 

@@ -14,5 +14,5 @@ The configuration and pending files say so on their first line, and the JSON rep
 | `layout.json`, `layout.pending` | layout figures of the least swing and the goal, worse than stated, beside their schematic figures |
 | `no_row_figure.json`, `no_figures.json`, `garbled.json` | a report without a row's figure, without figures, and cut off |
 | `real.json` | a real signoff run of main, trimmed to its figures |
-| `real_swing_88.json` | the same run with the least swing on the schematic fallen from 163.3 to 88 mV |
+| `real_headroom_fallen.json` | the same run with the data headroom fallen from 1.75 to 0.88 U_T |
 | `no_figure.pending`, `bound_neither.pending`, `goal_unsaid.pending`, `no_spec.pending` | garbled or unknown pending rows |
