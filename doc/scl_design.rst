@@ -476,6 +476,18 @@ the replica error stays within −25.4 to 25.0 mV and ``I_SS`` within 0.89 to
 1.12 ``IREF``. These rows are listed in ``signoff/pending`` with their
 figures.
 
+Runs on copies of the failing decks (not committed) show the cause. In
+every failing run at ss, −40 °C the operating point came from the transient
+fallback, and the cell sat in a starved state with ``VBN`` at 0.10 V and every
+branch at 10 to 100 pA. There the start-up mirror MS2, 16 times MS3's 11 pA,
+beats the hv chain's 170 pA, so SG goes high and MS1 lets go of ``VBN`` long
+before its operating point; ``VBN`` then creeps up for milliseconds, past the
+bench's 2 ms fallback. The start-up bench's miss at ss, 125 °C, 1 µA is the
+same weakness: SG reaches 0.70 V within 4 µs while ``VBN`` is still at
+13 mV. A mirror of twice its diode (candidate v9) cures both, but at tt,
+125 °C, 100 nA the hv chain then beats it, so the start-up needs a new
+balance between its mirror and the chain over temperature.
+
 ``scl_start`` feeds ``IREF`` from a PMOS mirror at VDD, as a block's reference
 delivers it, so the ``IREF`` node cannot rise above VDD. It starts the cell
 once from every node at VDD and once from every node at 0 V, and compares
@@ -504,8 +516,7 @@ Rejected bias candidates
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each is kept in ``benches/bias_candidates``. ``make scl-bias-candidates``
-(``python -m itsal.scl.bias_candidates``, 256 ngspice runs in 167 s on 8
-cores, not in CI) runs every candidate and the chosen cell on ``scl_loop``,
+(``python -m itsal.scl.bias_candidates``, 288 ngspice runs, not in CI) runs every candidate and the chosen cell on ``scl_loop``,
 ``scl_start`` and ``scl_gate`` on nominal devices, and writes the Bias cell
 candidates table (``doc/study/scl_bias_candidates.rst``); every rejected
 candidate there misses a bound or fails runs. The reasons below were first
@@ -554,6 +565,14 @@ benches.
        current reaches 2.18 ``IREF`` and the ``VBN`` margin 22° with no
        stripe; with MS2 at one time and four hv devices SG sat at 0.57 V,
        the margin fell to −50° and the current rose to 2.26 ``IREF``
+   * - v9
+     - the chosen cell with its start-up mirror MS2 at twice its diode
+       (1.00/1.00) instead of 16 times, tried after the drawn cell failed at
+       ss, −40 °C
+     - on the extracted cell it starts at ss, 125 °C, 1 µA, but at tt,
+       125 °C, 100 nA the hv devices beat MS2, MS1 conducts, and the bias
+       current reaches 2.33 ``IREF``; 15 ``scl_chain`` runs and one
+       ``scl_gate`` run still give no value
 
 Results
 -------

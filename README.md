@@ -37,7 +37,7 @@ make          # layouts, LEF, signoff extract, characterisation, Liberty, Verilo
 make test     # the same build, the unit tests, then signoff run signoff/itsal.toml
 ```
 
-`make study` writes the comparison table `doc/study/table.rst` from the characterisation results and the block. `make scl-loads` runs the source-coupled load benches (288 ngspice runs, about 30 s on 2 workers) and writes `doc/study/scl_loads.rst`. `make scl-sizing` runs every candidate sizing of the source-coupled gate with 30 mismatch samples (8,228 ngspice runs, 1,011 s on 8 cores) and writes `doc/study/scl_sizing.rst`, and `make scl-spec` writes `doc/study/scl_spec.rst` from the last `signoff run`. `make scl-bias-candidates` runs every rejected bias cell candidate and the chosen one on the bias benches (256 ngspice runs, 167 s on 8 cores) and writes `doc/study/scl_bias_candidates.rst`. `make floorplan` runs the kit's DRC on the source-coupled floorplan sketches and `make double-height` places the chosen double-height sketch with OpenROAD, as `doc/scl_floorplan.rst` describes.
+`make study` writes the comparison table `doc/study/table.rst` from the characterisation results and the block. `make scl-loads` runs the source-coupled load benches (288 ngspice runs, about 30 s on 2 workers) and writes `doc/study/scl_loads.rst`. `make scl-sizing` runs every candidate sizing of the source-coupled gate with 30 mismatch samples (8,228 ngspice runs, 1,011 s on 8 cores) and writes `doc/study/scl_sizing.rst`, and `make scl-spec` writes `doc/study/scl_spec.rst` from the last `signoff run`. `make scl-bias-candidates` runs every rejected bias cell candidate and the chosen one on the bias benches (288 ngspice runs, about 3 minutes on 8 cores) and writes `doc/study/scl_bias_candidates.rst`. `make floorplan` runs the kit's DRC on the source-coupled floorplan sketches and `make double-height` places the chosen double-height sketch with OpenROAD, as `doc/scl_floorplan.rst` describes.
 
 `.ci/run` creates a virtual environment in `.venv` with the pinned Python packages (`klayout` 0.30.8 and `pytest` 9.2.0 from PyPI) before it calls `make test`. Without `.venv` the Makefile falls back to `$PYTHON_EXE`, which must have the `klayout` module.
 
@@ -47,7 +47,7 @@ make test     # the same build, the unit tests, then signoff run signoff/itsal.t
 
 A source-coupled row of `signoff/pending` (`itsal:spec:scl_<row>/schematic`, `itsal:spec:scl_<row>` with a figure, `itsal:goals:spec.scl_<row>`) states its measured figure as `<figure> [unit] against <bound>`, for example `least swing 140.9 mV against 165`, where the bound is the row's `min` or `max`. A goal row whose figure exists only as ROW/schematic must name that figure (`spec.scl_<row>.schematic`) or say "on the schematic". After `signoff run`, `make held` fails when `build/signoff/itsal/report.json` shows a figure worse than its row states by more than half a unit in the last printed digit, and it names every row whose figure has improved so that you can update or remove it.
 
-The whole `signoff run` of commit e77aec2 took 15 s of wall time (68 CPU-seconds) on an 8-core machine for the cells above and the routed block, and the whole `.ci/run` of that commit on a clean clone took 96 s there. With the one-level source-coupled rows on the schematics (484 ngspice runs, `doc/scl_design.rst`) and the floorplan sketches' DRC and placement tests, the clean-clone `.ci/run` of commit 82bd9cb took 219 s there, 90 s of it in the `spec` check. With the bias cell in every source-coupled bench and its own loop and start-up benches (516 ngspice runs per `signoff run`), the clean-clone `.ci/run` of commit fbf9c70 took 357 s there (36 CPU-minutes), 214 s of it in the `spec` check. With the drawn source-coupled cells, whose rows run on their extracted netlists, the clean-clone `.ci/run` of commit edcc5bc took 465 s there, 321 s of it in the `spec` check.
+The whole `signoff run` of commit e77aec2 took 15 s of wall time (68 CPU-seconds) on an 8-core machine for the cells above and the routed block, and the whole `.ci/run` of that commit on a clean clone took 96 s there. With the one-level source-coupled rows on the schematics (484 ngspice runs, `doc/scl_design.rst`) and the floorplan sketches' DRC and placement tests, the clean-clone `.ci/run` of commit 82bd9cb took 219 s there, 90 s of it in the `spec` check. With the bias cell in every source-coupled bench and its own loop and start-up benches (516 ngspice runs per `signoff run`), the clean-clone `.ci/run` of commit fbf9c70 took 357 s there (36 CPU-minutes), 214 s of it in the `spec` check. With the drawn source-coupled cells, whose rows run on their extracted netlists, the clean-clone `.ci/run` of commit edcc5bc took 465 s there, 321 s of it in the `spec` check. With the drawn bias cell on its extracted netlist as well, the clean-clone `.ci/run` of commit 976fd28 took 944 s there, 730 s of it in the `spec` check.
 
 ## Timing views
 
