@@ -10,7 +10,7 @@ from itsal.scl.loads import SclError
 def test_every_committed_candidate_reads_as_the_bias_cell():
     files = sorted(candidates.CANDIDATES.glob("*.cdl"))
     print([path.name for path in files])
-    assert len(files) == 7
+    assert [path.stem.rpartition("_")[2] for path in files] == ["v1", "v2", "v3", "v5", "v6", "v7", "v8", "v9"]
     for path in files:
         text = candidates.cell_text(path)
         subckt = [line for line in text.splitlines() if line.startswith(".SUBCKT")]
