@@ -484,9 +484,12 @@ beats the hv chain's 170 pA, so SG goes high and MS1 lets go of ``VBN`` long
 before its operating point; ``VBN`` then creeps up for milliseconds, past the
 bench's 2 ms fallback. The start-up bench's miss at ss, 125 °C, 1 µA is the
 same weakness: SG reaches 0.70 V within 4 µs while ``VBN`` is still at
-13 mV. A mirror of twice its diode (candidate v9) cures both, but at tt,
-125 °C, 100 nA the hv chain then beats it, so the start-up needs a new
-balance between its mirror and the chain over temperature.
+13 mV. A mirror of twice its diode (candidate v9) starts the cell at ss,
+125 °C and cleared the failing gate runs of that diagnosis, but in a full
+run on the extracted cells 15 chain runs and one gate run still gave no
+value, and at tt, 125 °C, 100 nA the hv chain beats the weaker mirror (bias
+current 2.33 ``IREF``). The start-up needs a new balance between its mirror
+and the chain over temperature.
 
 ``scl_start`` feeds ``IREF`` from a PMOS mirror at VDD, as a block's reference
 delivers it, so the ``IREF`` node cannot rise above VDD. It starts the cell
