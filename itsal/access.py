@@ -8,10 +8,10 @@ from pathlib import Path
 import klayout.db as db
 
 from itsal import template as t
-from itsal.layout.draw import VIA, VIA_M1_END, VIA_M1_SIDE, dbu
+from itsal.edges import in_every_row
+from itsal.layout.draw import VIA, VIA_M1_END, VIA_M1_SIDE, VIA_M2_END, dbu
 
 VIA_M2_SIDE = 0.005    # M2.c
-VIA_M2_END = 0.05      # M2.c1
 M2_SPACE = 0.21        # M2.b
 SUPPLY_USES = ("POWER", "GROUND")
 UNNAMED_BLOCKS = ("PORT", "OBS")
@@ -146,7 +146,7 @@ def count_pin(macro, pin, keepout):
 
     # Take the sites of every row; the upper row of a double-height cell is flipped
     rows = max(1, round(macro["size"][1] / t.ROW_HEIGHT))
-    sites = [y if row % 2 == 0 else 2 * t.ROW_HEIGHT - y for row in range(rows) for y in t.PIN_VIA_Y]
+    sites = [low for y in t.PIN_VIA_Y for low, _ in in_every_row(y, y, rows)]
 
     points = 0
     width = dbu(macro["size"][0])
@@ -177,13 +177,9 @@ def count_access(lef_path):
     for cell, macro in read_lef(lef_path).items():
         width, height = macro["size"]
         keepout = db.Region()
-        for row in range(max(1, round(height / t.ROW_HEIGHT))):
-            for bottom, top in t.BIAS_KEEPOUT.values():
-                # Odd rows of a double-height cell are flipped
-                if row % 2:
-                    bottom, top = t.ROW_HEIGHT - top, t.ROW_HEIGHT - bottom
-                base = row * t.ROW_HEIGHT
-                keepout.insert(db.Box(0, dbu(base + bottom), dbu(width), dbu(base + top)))
+        for band in t.BIAS_KEEPOUT.values():
+            for bottom, top in in_every_row(*band, max(1, round(height / t.ROW_HEIGHT))):
+                keepout.insert(db.Box(0, dbu(bottom), dbu(width), dbu(top)))
         for pin in signal_pins(macro):
             counts[(cell, pin)] = count_pin(macro, pin, keepout)
     return counts

@@ -13,31 +13,21 @@ import klayout.db as db
 
 from itsal import drc
 from itsal import template as t
-from itsal.layout.draw import (CONT, CONT_ACTIV, CONT_GATE, CONT_M1_END, CONT_POLY, GATE_END, VIA, VIA_M1_END, Drawer,
-                               dbu)
+from itsal.layout.draw import (ACTIV_SPACE, CONT, CONT_ACTIV, CONT_GATE, CONT_M1_END, CONT_POLY, GATE_END, METAL_AREA,
+                               METAL_SPACE, POLY_CONT_ACTIV, PSD_GATE, PSD_P, VIA, VIA_M1_END, VIA_METAL, WELL_N, WELL_P,
+                               WELL_SPACE, WELL_TIE, Drawer, dbu)
 
 ROOT = Path(__file__).resolve().parent.parent
 KINDS = ("single", "double")
 CHOSEN = "double"
 
-# Kit rules that set the floorplan, in um
-WELL_SPACE = 1.80        # NW.b1
-WELL_P = 0.31            # NW.c
-WELL_TIE = 0.24          # NW.e
-WELL_N = 0.31            # NW.d
+# Kit rules that set the floorplan, in um, beside those of the drawer
 ACTIV_MIN = 0.15         # Act.a
-ACTIV_SPACE = 0.21       # Act.b
 POLY_ACTIV = 0.07        # Gat.d
-POLY_CONT_ACTIV = 0.14   # Cnt.e
-PSD_P = 0.18             # pSD.c
-PSD_GATE = 0.30          # pSD.i
-METAL_SPACE = 0.18       # M1.b
-METAL_AREA = 0.09        # M1.d
 ACTIV_AREA = 0.122       # Act.d
 TIE_REACH = 18.0         # under the 20 um of LU.a
 
 PAD = CONT + 2 * CONT_ACTIV            # least Activ that holds a contact
-VIA_METAL = VIA + 0.02                 # Metal1 under a Via1 (V1.c on both sides)
 STRAP = 0.24                           # Metal1 over a lone contact, wide enough for M1.d
 GRID = 0.005
 
@@ -512,7 +502,7 @@ def describe(kind, result):
 
 
 # Double-height abstract for the placement trial
-DOUBLE_SITE = "itsal_site_double"
+DOUBLE_SITE = t.DOUBLE_SITE_NAME
 PREAMBLE = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
 
 
@@ -522,7 +512,7 @@ def number(value):
 
 def write_site_lef(path):
     lines = PREAMBLE + [f"SITE {DOUBLE_SITE}", "  CLASS CORE ;", "  SYMMETRY X Y ;",
-                        f"  SIZE {t.SITE_WIDTH} BY {number(2 * t.ROW_HEIGHT)} ;", f"END {DOUBLE_SITE}", "", "END LIBRARY"]
+                        f"  SIZE {t.SITE_WIDTH} BY {number(t.DOUBLE_HEIGHT)} ;", f"END {DOUBLE_SITE}", "", "END LIBRARY"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

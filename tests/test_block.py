@@ -341,6 +341,48 @@ def test_bias_touching_a_supply_fails():
     assert any(problem.startswith("VBP touches VDD on Metal4") for problem in problems)
 
 
+
+def test_bias_driver_count_fails_both_ways():
+    layout, macros = bias.load(built("6_final.def"), platform_lefs())
+
+    # No driver: the bias cell left off VBN
+    del layout.connections["VBN"]["u_bias"]
+    problems = bias.check(layout, macros)
+    print(problems)
+    assert "VBN is driven by 0 instances, not one" in problems
+    assert bias.reached(layout, macros, "VBN") == set()
+
+    # Two drivers: a second bias cell's VBP put on VBN
+    layout.connections["VBN"]["u_bias"] = "VBN"
+    layout.connections["VBN"]["u_bias_twin"] = "VBP"
+    layout.components["u_bias_twin"] = layout.components["u_bias"]
+    problems = bias.check(layout, macros)
+    print(problems)
+    assert "VBN is driven by 2 instances, not one" in problems
+    assert not any(problem.startswith("VBP is driven") for problem in problems)
+
+
+def test_bias_touching_the_other_bias_net_fails():
+    layout, macros = bias.load(built("6_final.def"), platform_lefs())
+    strap = next(shape for shape in layout.wiring["VBP"] if shape.layer == "Metal4")
+    layout.wiring["VBN"].append(bias.Shape("Metal4", strap.x0, strap.y0, strap.x1, strap.y0 + 1000))
+    problems = bias.touch_problems(layout, macros)
+    print(problems)
+    assert any(problem.startswith("VBN touches VBP on Metal4") for problem in problems)
+
+
+def test_bias_reader_missing_or_garbled_def(tmp_path, capsys):
+    lefs = [str(path) for path in platform_lefs()]
+    assert bias.main([str(tmp_path / "none.def"), "--lef", *lefs]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.def"
+    garbled.write_text("VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\nEND DESIGN\n")
+    assert bias.main([str(garbled), "--lef", *lefs]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "no COMPONENTS section" in error
+
+
 # Platform and GDS inputs
 def test_template_figures_reach_the_flow():
     text = platform.template_tcl()

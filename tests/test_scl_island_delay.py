@@ -72,7 +72,7 @@ def test_without_islands_drops_every_capacitor():
         without_islands(kept)
 
 
-def test_island_delay_against_hand_figure(tmp_path):
+def test_island_delay_against_first_order_figure(tmp_path):
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make extract first"
     text = NETLIST.read_text()
     found = {net: float(value) for net, net2, ground, value in CAPACITOR.findall(text) if net == net2}
@@ -83,13 +83,14 @@ def test_island_delay_against_hand_figure(tmp_path):
     without = run(tmp_path / "without", without_islands(text))
     swing = with_island["y_high"] - with_island["y_low"]
     resistance = swing / with_island["tail"]
-    hand = math.log(2) * resistance * found["Y"]
+    # First-order figure: the load as a resistor of swing / I_SS, both from the run with the island
+    first_order = math.log(2) * resistance * found["Y"]
     simulated = with_island["delay"] - without["delay"]
     print(f"tt 125 C 100 nA: swing {swing * 1000:.1f} mV, I_SS {with_island['tail'] * 1e9:.2f} nA, "
           f"load {resistance / 1e6:.3f} MOhm")
     print(f"falling Y delay {with_island['delay'] * 1e9:.2f} ns with the island, "
           f"{without['delay'] * 1e9:.2f} ns without: {simulated * 1e9:.2f} ns, "
-          f"by hand ln2 R C = {hand * 1e9:.2f} ns")
+          f"first order ln2 R C = {first_order * 1e9:.2f} ns")
     # The bulk-drain load conducts less than a resistor at small V_SD, so the fall runs slower
     # than the resistor's figure; the bound still catches a missing capacitor or a factor of 2
-    assert simulated == pytest.approx(hand, rel=0.30)
+    assert simulated == pytest.approx(first_order, rel=0.30)

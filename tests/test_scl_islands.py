@@ -203,7 +203,7 @@ def test_missing_gds(tmp_path, capsys):
     assert run(gds, extracted, output) == 1
     error = capsys.readouterr().err
     print(error.strip())
-    assert "not found" in error
+    assert "does not exist" in error
     assert not output.exists()
 
 
@@ -213,7 +213,7 @@ def test_garbled_gds(tmp_path, capsys):
     assert run(gds, extracted, output) == 1
     error = capsys.readouterr().err
     print(error.strip())
-    assert "cannot read GDS" in error
+    assert "cannot be read" in error
     assert not output.exists()
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 from typing import NamedTuple, Optional
 
 from itsal import template
+from itsal.block import report
 
 BIAS_NETS = tuple(template.BIAS_TRACKS)
 SUPPLY_NETS = ("VDD", "VSS")
@@ -47,9 +48,9 @@ class Layout:
 
 def read(path):
     try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise BiasError(f"cannot read {path}: {error.strerror}") from error
+        return report.read(path)
+    except report.ReportError as error:
+        raise BiasError(str(error)) from error
 
 
 def words_of(text):
@@ -114,10 +115,10 @@ def lef_block(words, index, found, path, macro):
 
 
 def section(text, name, path):
-    match = re.search(rf"^\s*{name}\s+\d+\s*;(.*?)^\s*END\s+{name}\b", text, re.S | re.M)
-    if not match:
-        raise BiasError(f"{path}: no {name} section")
-    return match.group(1)
+    try:
+        return report.section(text, name, path)[1]
+    except report.ReportError as error:
+        raise BiasError(str(error)) from error
 
 
 def def_via(name, body):

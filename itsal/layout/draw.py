@@ -33,6 +33,18 @@ GATE_END = 0.18        # Gat.c
 VIA = 0.19
 VIA_M1_SIDE = 0.01     # V1.c
 VIA_M1_END = 0.05      # V1.c1
+VIA_METAL = VIA + 0.02 # Metal1 under a Via1, V1.c on both sides
+VIA_M2_END = 0.05      # M2.c1
+ACTIV_SPACE = 0.21     # Act.b
+POLY_CONT_ACTIV = 0.14 # Cnt.e
+METAL_SPACE = 0.18     # M1.b
+METAL_AREA = 0.09      # M1.d
+WELL_SPACE = 1.80      # NW.b1
+WELL_P = 0.31          # NW.c
+WELL_N = 0.31          # NW.d
+WELL_TIE = 0.24        # NW.e
+PSD_P = 0.18           # pSD.c
+PSD_GATE = 0.30        # pSD.i
 
 
 def dbu(value):

@@ -2,13 +2,11 @@
 
 import klayout.db as db
 
-from itsal.layout.draw import CONT_M1_END, VIA, dbu
+from itsal.layout.draw import CONT_M1_END, VIA, VIA_M2_END, VIA_METAL, dbu
+from itsal.layout.draw import METAL_SPACE as METAL1_SPACE
 
-METAL1_SPACE = 0.18         # M1.b
 METAL2_SPACE = 0.21         # M2.b
 VIA_SPACE = 0.22            # V1.b
-VIA_METAL = VIA + 0.02      # V1.c on both sides
-VIA_M2_END = 0.05           # M2.c1
 TRACK_WIDTH = 0.20          # M2.a and M3.a
 METAL3_SPACE = 0.21         # M3.b
 VIA2_SPACE = 0.22           # V2.b

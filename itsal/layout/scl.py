@@ -3,7 +3,9 @@
 import math
 
 from itsal import template as t
-from itsal.layout.draw import CONT, CONT_ACTIV, CONT_GATE, CONT_M1_END, CONT_POLY, GATE_END, VIA, Drawer
+from itsal.layout.draw import (ACTIV_SPACE, CONT, CONT_ACTIV, CONT_GATE, CONT_M1_END, CONT_POLY, GATE_END, METAL_AREA,
+                               METAL_SPACE, POLY_CONT_ACTIV, PSD_GATE, PSD_P, VIA, VIA_M2_END, VIA_METAL, WELL_N, WELL_P,
+                               WELL_SPACE, WELL_TIE, Drawer)
 
 # Sizes of the chosen gate
 TAIL_LENGTH = 6.0
@@ -15,20 +17,6 @@ LOAD_LENGTH = 2.0
 LOAD_FINGER = 1.0
 LOAD_FINGERS = 2
 GATE = 0.13
-
-# Kit rules used below
-ACTIV_SPACE = 0.21          # Act.b
-WELL_P = 0.31               # NW.c
-WELL_N = 0.31               # NW.d
-WELL_TIE = 0.24             # NW.e
-WELL_SPACE = 1.80           # NW.b1
-PSD_P = 0.18                # pSD.c
-PSD_GATE = 0.30             # pSD.i
-POLY_CONT_ACTIV = 0.14      # Cnt.e
-METAL_SPACE = 0.18          # M1.b
-METAL_AREA = 0.09           # M1.d
-VIA_METAL = VIA + 0.02      # V1.c on both sides
-VIA_M2_END = 0.05           # M2.c1
 
 # Pitches
 PAD = CONT + 2 * CONT_POLY              # poly pad around a contact

@@ -174,11 +174,11 @@ def terminal(cell, router, net, x, y):
     router.terminal(net, x + cell.x0, cell.y(y))
 
 
-def gate_contacts(strip, indices, side, y=None):
-    """Poly contacts on the gates of a strip, above or below it, joined by a poly bar; return the contacts' x."""
+def gate_contacts(strip, indices, side):
+    """Poly pads on the gates of a strip, above or below it, joined by a poly bar with one contact on the
+    first; return the pads' x and their y."""
     cell = strip.cell
-    if y is None:
-        y = strip.pad[1] + scl.POLY_CONT_ACTIV if side == "above" else strip.pad[0] - scl.POLY_CONT_ACTIV - CONT
+    y = strip.pad[1] + scl.POLY_CONT_ACTIV if side == "above" else strip.pad[0] - scl.POLY_CONT_ACTIV - CONT
     xs = []
     for index in indices:
         centre = strip.centre(index)

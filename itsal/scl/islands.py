@@ -12,7 +12,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from itsal import edges
 from itsal.kit import KitError, kit_root
+from itsal.layout.draw import LAYERS
 
 ROOT = Path(__file__).resolve().parents[2]
 GENERATOR = "itsal.scl.islands"
@@ -34,18 +36,6 @@ PWELL_BLOCK = 0.0
 # low output at the slow corner, 0.72 V less VSW_MAX (0.24 V).
 REVERSE_BIAS = 0.48
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.text": (10, 25),
-    "Via1": (19, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-}
 RAILS = ("VDD", "VSS")
 GROUND = "VSS"
 
@@ -161,17 +151,10 @@ def junction_terms(models=None):
 
 
 def read_layout(gds_path, cell):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise IslandError(f"GDS {path} not found")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise IslandError(f"cannot read GDS {path}: {error}") from error
-    top = layout.cell(cell)
-    if top is None:
-        raise IslandError(f"{path} has no cell {cell}")
+        layout, top = edges.read_cell(gds_path, cell)
+    except edges.EdgeError as error:
+        raise IslandError(str(error)) from error
 
     # Flatten the cell so every net lives in one circuit
     layout.flatten(top.cell_index(), -1, True)

@@ -93,7 +93,7 @@ The netlist is final as written. No step buffers ports, repairs or resizes, and 
 python -m itsal.block.bias build/block/6_final.def --lef build/platform/sg13g2_tech.lef build/platform/lef/*.lef
 ```
 
-`tests/test_block.py` holds every source-coupled instance to both bias nets, the double-height cells to double rows with a tap at each side, and the planted copy `tests/cases/block/bias_cut.def`, whose `VBN` stripe is cut between `u_scl_sd` and `u_scl_db`, to a failure.
+`tests/test_block.py` holds every source-coupled instance to both bias nets, the double-height cells to double rows with a tap at each side, and the planted copy `tests/cases/block/bias_cut.def`, whose `VBN` stripe is cut between `u_scl_sd` and `u_scl_db`, to a failure. It also fails copies of the routed block read in memory with the bias cell taken off `VBN`, with a second driver on `VBN`, and with a bias shape laid on the VDD strap or on the other bias net's strap, and a missing or garbled DEF.
 
 `make access` counts the access points of every signal pin twice. `flow/pin_access.tcl` places each cell alone and runs OpenROAD's `pin_access`, and `itsal/access.py` queries the LEF shapes with KLayout. `tests/test_block.py` compares the two on the template's Via1 rows and holds every pin to at least two points.
 
