@@ -4,9 +4,11 @@ PYTHON ?= $(shell if [ -x .venv/bin/python ]; then echo .venv/bin/python; elif [
 CONFIG := signoff/itsal.toml
 # Cells with a layout generator; a cell with a schematic only waits for its layout
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.py))))
-# Source-coupled cells: their extracted netlists carry the island capacitors, and the characteriser does not take them yet
+# Source-coupled cells: their extracted netlists carry the island capacitors; the bias cell has no timing view
 SCL_CELLS := $(filter itsal_mux2scl_% itsal_bufscl_% itsal_sclbias_%,$(CELLS))
+SCL_GATES := $(filter-out itsal_sclbias_%,$(SCL_CELLS))
 STATIC_CELLS := $(filter-out $(SCL_CELLS),$(CELLS))
+TIMED_CELLS := $(STATIC_CELLS) $(SCL_GATES)
 REFERENCE := sg13g2_mux2_1
 CORNERS := typ_0p80V_25C slow_0p72V_m40C
 export PYTHONPATH := $(CURDIR)
@@ -37,7 +39,7 @@ extract: layouts lef
 	$(PYTHON) -m itsal.scl.islands -o build/extracted_scl $(SCL_CELLS)
 
 char: extract
-	$(PYTHON) -m itsal.char $(STATIC_CELLS) $(REFERENCE)
+	$(PYTHON) -m itsal.char $(TIMED_CELLS) $(REFERENCE)
 
 liberty: char
 	$(MAKE) --no-print-directory libraries
@@ -46,16 +48,16 @@ liberty: char
 libraries:
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m itsal.views.liberty --char build/char --corner $$corner \
-	    -o build/lib/$$corner/itsal_$$corner.lib $(STATIC_CELLS) || exit 1; \
+	    -o build/lib/$$corner/itsal_$$corner.lib $(TIMED_CELLS) || exit 1; \
 	  $(PYTHON) -m itsal.views.libcheck --char build/char --corner $$corner \
-	    --lib build/lib/$$corner/itsal_$$corner.lib $(STATIC_CELLS) || exit 1; \
+	    --lib build/lib/$$corner/itsal_$$corner.lib $(TIMED_CELLS) || exit 1; \
 	done
 
 verilog: char
-	$(PYTHON) -m itsal.views.verilog --char build/char --corner typ_0p80V_25C -o build/verilog $(STATIC_CELLS)
+	$(PYTHON) -m itsal.views.verilog --char build/char --corner typ_0p80V_25C -o build/verilog $(TIMED_CELLS)
 
 datasheets: char
-	$(PYTHON) -m itsal.views.datasheet --char build/char -o build/datasheets $(STATIC_CELLS)
+	$(PYTHON) -m itsal.views.datasheet --char build/char -o build/datasheets $(TIMED_CELLS)
 
 # Block of every listed row cell, placed and routed by OpenROAD
 BLOCK := build/block

@@ -10,15 +10,17 @@ Each row below names a failing case the review found, its severity, the fix
 that went into the plan, and the test or run that covers it. Most of the
 covering tests belong to parts that are not built yet. At present the library
 holds the row template, the first static cells (``itsal_inv_1``,
-``itsal_tap_1``, ``itsal_tie_1``, ``itsal_mux2_sd_1`` and ``itsal_mux2_db_1``)
+``itsal_tap_1``, ``itsal_tie_1`` and the static and transmission-gate
+multiplexers)
 with their characterised timing views, the fill cells and the routed block of
 every cell, and these go through ``signoff run``. The source-coupled
 multiplexers and buffer have one level of data pairs over switches driven by
 static levels. They are drawn double height and pass the drawn checks, and
 their specification rows run in ``signoff run`` on their extracted netlists
-with one capacitor per load island. The bias cell is still a schematic, so
-``signoff`` reports those rows as ROW/schematic (Source-coupled gates). Where
-a row's test comes with a later part, the table says so.
+with one capacitor per load island. They also have timing views from the
+project's own characterisation. The replica bias cell is drawn as well, and
+the specification rows run on its extracted netlist (Source-coupled gates).
+Where a row's test comes with a later part, the table says so.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -68,8 +70,10 @@ a row's test comes with a later part, the table says so.
        block as its fixture, as ``signoff`` does. No delay is computed from
        ``VSW / I_SS``.
      - ``signoff`` ``arcs`` on every source-coupled cell, and the comparison
-       table states the slew it used. Not in place yet, comes with the
-       characteriser and the source-coupled cells.
+       table states the slew it used. In place: the data pins' slew axis is
+       0.5 to 4 times the simulated output slew of a loaded
+       ``itsal_bufscl_1`` (100 ns typical, 85 ns slow), and ``arcs`` passes
+       for both multiplexers and the buffer at both corners.
    * - 3
      - The kit's LVS deck aligns and simplifies the netlists before the
        project can count devices. In deep mode, a mirrored inverter pair
@@ -106,10 +110,11 @@ a row's test comes with a later part, the table says so.
        source-coupled points and 600 bisection steps). Source-coupled tables
        are 4 × 4, the constraint grid is 3 × 3 with at most eight steps, and
        each sweep runs inside one ngspice process.
-     - The characteriser prints its run counts per family and corner, and
-       ``tests/test_char.py`` holds the static family to 2,800 runs over both
-       corners. The source-coupled counts come with the source-coupled cells.
-       The duration in the CI log is recorded with each landing.
+     - The characteriser prints its run counts per family and corner.
+       ``tests/test_char.py`` holds the static family to 2,800 runs and
+       ``tests/test_char_scl.py`` the source-coupled family to 1,000 points
+       over both corners (486 in use). The duration in the CI log is recorded
+       with each landing.
    * - 6
      - ``signoff`` takes leakage as the whole static power of a cell with its
        fixture and removes the standing current from energy. A Liberty
@@ -119,9 +124,11 @@ a row's test comes with a later part, the table says so.
      - medium
      - Liberty uses the same definitions. The datasheet and the comparison
        table report ``I_SS`` and the current of the bias cell separately.
-     - ``signoff`` ``arcs`` on the source-coupled cells, and a check of
-       ``I_SS · VDD`` against the characterised leakage. Not in place yet,
-       comes with the characteriser and the source-coupled cells.
+     - ``signoff`` ``arcs`` on the source-coupled cells, and
+       ``tests/test_scl_char_second_opinion.py``, which holds the
+       characterised leakage to VDD times ``I_SS``, the bias cell's own
+       current and both mirror branches, and one energy to a separate
+       transient. In place.
    * - 7
      - NWell and pSD ended at the side edges. A cell at the end of a row then
        left a shared-edge P+ source with 0 µm of NWell and pSD around it,

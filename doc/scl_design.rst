@@ -491,6 +491,18 @@ value, and at tt, 125 °C, 100 nA the hv chain beats the weaker mirror (bias
 current 2.33 ``IREF``). The start-up needs a new balance between its mirror
 and the chain over temperature.
 
+The same state stops the nominal cell as well. In the ``logic`` check of
+``signoff``, which starts each source-coupled multiplexer with the bias
+fixture from its own DC solution, the bias cell sat at ``VBN`` = 0.046 V at
+ss, 0.72 V, −40 °C, both outputs stayed at VDD, and the start-up did not
+free it within the check's 20 µs. The characteriser's operating points at the
+same corner, and those of ``arcs``, found the working point (``VBN`` at
+0.254 V, ``I_SS`` at 0.97 ``IREF``), so the cell has two DC solutions there
+and the start-up leaves the starved one far too slowly. The same two
+solutions are likely behind a note of ``arcs``, which left the leakage of
+``itsal_mux2scl_db_1`` and ``itsal_bufscl_1`` uncompared because its DC
+operating points lost their states.
+
 ``scl_start`` feeds ``IREF`` from a PMOS mirror at VDD, as a block's reference
 delivers it, so the ``IREF`` node cannot rise above VDD. It starts the cell
 once from every node at VDD and once from every node at 0 V, and compares
@@ -845,6 +857,9 @@ Run counts
    * - ``tests/test_scl_island_delay.py``
      - 2
      - ``make test``
+   * - characterisation (``itsal.char``)
+     - 243 a corner
+     - ``make liberty``
 
 The five ``signoff`` benches, 516 runs, took 214 s of the ``spec`` check in the
 clean-clone ``.ci/run`` of commit fbf9c70 on 8 cores; that whole run took

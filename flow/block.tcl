@@ -10,7 +10,7 @@ proc step {name} {
   puts "==== $name"
 }
 
-# Read the library; the source-coupled cells have no Liberty yet, so they link from their LEF without timing
+# Read the library; the bias cell has no Liberty, so it links from its LEF without timing
 step read
 itsal::read_library $platform
 read_liberty $platform/lib/itsal_typ_0p80V_25C.lib

@@ -25,9 +25,10 @@ SLOW = "slow_0p72V_m40C"
 CASE_LIBRARY = f"itsal_{SLOW}.lib"
 CASE_CELLS = ["itsal_inv_1", "itsal_mux2_sd_1", "itsal_tap_1", "itsal_tie_1"]
 
-# The cell list of make liberty, which leaves out the source-coupled family for now; the kit
-# reference is characterised but never written
-CELLS = sorted(name for name in build.cell_names() if getattr(build.load_generator(name), "FAMILY", "static") != "scl")
+# The cell list of make liberty, which leaves out the bias cell; the kit reference is characterised
+# but never written
+CELLS = sorted(name for name in build.cell_names()
+               if getattr(build.load_generator(name), "FAMILY", "static") != "scl" or build.load_generator(name).FUNCTIONS)
 REFERENCE = "sg13g2_mux2_1"
 CORNERS = liberty.corner_names(LIMITS)
 
@@ -454,3 +455,80 @@ def test_planted_scaled_entry_is_caught(tmp_path):
     mismatches = [line for line in done.stdout.splitlines() if "mismatch:" in line]
     assert len(mismatches) == 1
     assert "itsal_inv_1 pin Y arc A fall_transition[4][0]" in mismatches[0]
+
+
+# Level groups of the source-coupled pins
+
+SCL_CHAR = ROOT / "tests" / "cases" / "char"
+SCL_CELLS = ["itsal_inv_1", "itsal_mux2scl_sd_1"]
+
+
+@pytest.fixture
+def scl_library(tmp_path):
+    out = tmp_path / CASE_LIBRARY
+    liberty.write_library(SCL_CHAR, SLOW, out, SCL_CELLS, limits=LIMITS)
+    return out
+
+
+def scl_problems(library):
+    report = report_of(libcheck.check_library(SCL_CHAR, library, SLOW, SCL_CELLS))
+    return report.problems
+
+
+def replace_text(library, old, new, count=1):
+    text = library.read_text()
+    assert text.count(old) >= count, f"{old!r} is not in the library"
+    library.write_text(text.replace(old, new, count))
+
+
+def test_scl_levels_pass(scl_library):
+    print("checking the written source-coupled level groups")
+    assert not scl_problems(scl_library)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vil : 0.555 ;", "vil : 0.5551 ;", "input_voltage scl_swing vil"),
+    ("vomin : 0.48 ;", "vomin : 0.4801 ;", "output_voltage scl_swing vomin"),
+    ("vih : 0.72 ;", "vih : 0.7199 ;", "input_voltage rail vih"),
+])
+def test_scl_level_just_off_fails(scl_library, old, new, message):
+    print(f"planting {new!r} for {old!r}")
+    replace_text(scl_library, old, new)
+    problems = scl_problems(scl_library)
+    assert any(message in problem for problem in problems), problems
+
+
+def test_scl_data_pin_without_its_group_fails(scl_library):
+    replace_text(scl_library, "      input_voltage : scl_swing ;\n", "")
+    problems = scl_problems(scl_library)
+    assert any("input_voltage" in problem for problem in problems), problems
+
+
+def test_scl_control_pin_on_the_data_group_fails(scl_library):
+    replace_text(scl_library, "      input_voltage : rail ;", "      input_voltage : scl_swing ;")
+    problems = scl_problems(scl_library)
+    assert any("input_voltage is scl_swing, expected rail" in problem for problem in problems), problems
+
+
+def test_static_pin_with_a_level_group_fails(scl_library):
+    text = scl_library.read_text()
+    start = text.index("cell (itsal_inv_1)")
+    position = text.index("      direction : input ;", start)
+    scl_library.write_text(text[:position] + "      input_voltage : rail ;\n" + text[position:])
+    problems = scl_problems(scl_library)
+    assert any("full-swing pin" in problem for problem in problems), problems
+
+
+def test_missing_level_group_fails(scl_library):
+    text = scl_library.read_text()
+    start = text.index("  output_voltage (scl_swing) {")
+    end = text.index("  }\n", start) + len("  }\n")
+    scl_library.write_text(text[:start] + text[end:])
+    problems = scl_problems(scl_library)
+    assert any("no output_voltage scl_swing" in problem for problem in problems), problems
+
+
+def test_unused_level_group_fails(scl_library):
+    replace_text(scl_library, "  input_voltage (rail) {", "  input_voltage (spare) {\n    vil : 0 ;\n  }\n  input_voltage (rail) {")
+    problems = scl_problems(scl_library)
+    assert any("spare, which no characterised cell uses" in problem for problem in problems), problems

@@ -10,12 +10,16 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from itsal.char import deck as decks
+from itsal.char import scl
 from itsal.char.logic import arcs, states, timing_sense, when
 from itsal.char.setup import CharError, STATIC_LOADS, STATIC_SLEWS
 from itsal.kit import kit_root
 
 # A hung ngspice is a failure, never a pass; this is far beyond any deck's run time
 TIMEOUT = 1800
+GMIN_STEP = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$")
+SOURCE_DONE = re.compile(r"^\s*Note: Source stepping completed\s*$", re.MULTILINE)
+SOURCE_START = re.compile(r"^\s*Note: Starting source stepping\s*$", re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find|no such vector|failed", re.IGNORECASE)
 
 
@@ -44,7 +48,11 @@ def run_deck(deck, folder):
 
 
 def parse_output(log, deck, folder, returncode=0):
-    problems = [line for line in log.splitlines() if ERROR_LINE.search(line)]
+    # A failed gmin step is harmless only where source stepping then completes every operating point
+    started = len(SOURCE_START.findall(log))
+    rescued = started > 0 and len(SOURCE_DONE.findall(log)) == started
+    problems = [line for line in log.splitlines()
+                if ERROR_LINE.search(line) and not (rescued and GMIN_STEP.match(line))]
     if returncode != 0 or problems:
         detail = "; ".join(problems[:3]) or f"exit code {returncode}"
         raise CharError(f"{folder}: ngspice failed: {detail}")
@@ -69,10 +77,14 @@ def workers():
     return max(1, os.cpu_count() or 1)
 
 
-def plan(cell, corner):
-    """All decks of one cell at one corner."""
+def plan(cell, corner, slews=None):
+    """All decks of one cell at one corner; a source-coupled cell needs its data slew axis."""
     if cell.family == "physical":
         return []
+    if cell.family == "scl":
+        if not slews:
+            raise CharError(f"{cell.name}: no slew axis for the source-coupled family")
+        return scl.plan(cell, corner, slews)
     found = []
     for output, function in cell.functions.items():
         for pin, sides in arcs(function, cell.inputs).items():
@@ -194,14 +206,36 @@ def grid(entry, direction, field, slews, loads):
     return table
 
 
+def operating_slews(cells, corners, work):
+    """{corner: the source-coupled slew axis}, from a loaded stage at each corner."""
+    if not any(cell.family == "scl" for cell in cells):
+        return {}
+    stage = next((cell for cell in cells if cell.name == scl.STAGE), None)
+    if stage is None:
+        from itsal.char.setup import load_cell
+        stage = load_cell(scl.STAGE)
+    decks_by_corner = {corner.name: scl.stage_deck(stage, corner) for corner in corners}
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = {name: pool.submit(run_deck, deck, Path(work) / name / "stage")
+                   for name, deck in decks_by_corner.items()}
+        found = {}
+        for name, future in futures.items():
+            corner = next(corner for corner in corners if corner.name == name)
+            operating = scl.operating_slew(future.result(), scl.least_swing(stage, corner.vdd))
+            found[name] = scl.slew_axis(operating)
+            print(f"source-coupled operating slew {name}: {operating:g} ns, axis {list(found[name])}", flush=True)
+    return found
+
+
 def characterise(cells, corners, out, work):
     """Run every deck of the cells at the corners; write one JSON per cell and corner."""
+    slews = operating_slews(cells, corners, work)
     jobs = []
     for corner in corners:
         for cell in cells:
-            for number, deck in enumerate(plan(cell, corner)):
+            for number, deck in enumerate(plan(cell, corner, slews.get(corner.name))):
                 jobs.append((cell, corner, deck, Path(work) / corner.name / cell.name / f"deck{number:03d}"))
-    counts = {}
+    counts = {("scl", name): 1 for name in slews}
     for cell, corner, deck, _ in jobs:
         key = (cell.family, corner.name)
         counts[key] = counts.get(key, 0) + deck.runs
@@ -217,7 +251,10 @@ def characterise(cells, corners, out, work):
 
     written = []
     for (name, corner_name), (cell, corner, results) in grouped.items():
-        data = collect(cell, corner, results)
+        if cell.family == "scl":
+            data = scl.collect(cell, corner, results, slews[corner_name])
+        else:
+            data = collect(cell, corner, results)
         path = Path(out) / corner_name / f"{name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(data, indent=1) + "\n")

@@ -10,6 +10,7 @@ from itsal.char.logic import LogicError, parse, variables
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "itsal.limits.toml"
+CONFIG = ROOT / "signoff" / "itsal.toml"
 SUPPLIES = ("VDD", "VSS")
 
 # Input slew (ns, 20-80 %) and load (fF) axes of the static tables
@@ -43,6 +44,7 @@ class Cell:
     functions: dict
     area: float
     inputs: list = field(default_factory=list)
+    scl: object = None
 
 
 def corners(path=LIMITS):
@@ -92,8 +94,11 @@ def kit_lef():
     return kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 
 
-def load_cell(name, extracted=ROOT / "build" / "extracted", lef_dir=ROOT / "build" / "lef"):
+def load_cell(name, extracted=ROOT / "build" / "extracted", lef_dir=ROOT / "build" / "lef", config=CONFIG):
     """Describe one cell from its generator (or the reference list) and its extracted netlist."""
+    if name not in REFERENCE and getattr(build.load_generator(name), "FAMILY", "static") == "scl":
+        from itsal.char import scl
+        return scl.load_cell(name, lef_dir, config)
     if name in REFERENCE:
         functions, family, lef = REFERENCE[name], "reference", kit_lef()
     else:

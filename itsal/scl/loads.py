@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from itsal.char.run import spiceinit
+from itsal.char.run import GMIN_STEP, SOURCE_DONE, spiceinit
 from itsal.kit import KitError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -122,9 +122,7 @@ def compose(text, run):
 # stepping follows, and only its completion makes the point good; where it
 # fails too, a transient from 0 V (optran) may still find the point, and only
 # its successful end makes the point good.
-GMIN_STEP = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$")
 SOURCE_STEP = re.compile(r"^\s*Warning: source stepping failed\s*$")
-SOURCE_DONE = re.compile(r"^\s*Note: Source stepping completed\s*$", re.MULTILINE)
 OPTRAN_DONE = re.compile(r"^\s*Note: Transient op finished successfully\s*$", re.MULTILINE)
 
 

@@ -33,8 +33,10 @@ GROUPS = {
             "slew_upper_threshold_pct_fall", "slew_derate_from_library", "nom_process", "nom_voltage",
             "nom_temperature", "default_operating_conditions", "voltage_map",
         },
-        {"operating_conditions", "lu_table_template", "power_lut_template", "cell"},
+        {"operating_conditions", "lu_table_template", "power_lut_template", "cell", "input_voltage", "output_voltage"},
     ),
+    "input_voltage": ({"vil", "vih", "vimin", "vimax"}, set()),
+    "output_voltage": ({"vol", "voh", "vomin", "vomax"}, set()),
     "operating_conditions": ({"process", "voltage", "temperature"}, set()),
     "lu_table_template": TEMPLATE,
     "power_lut_template": TEMPLATE,
@@ -42,7 +44,8 @@ GROUPS = {
     "leakage_power": ({"when", "value"}, set()),
     "pg_pin": ({"pg_type", "voltage_name"}, set()),
     "pin": (
-        {"direction", "function", "related_power_pin", "related_ground_pin", "max_capacitance", *CAPACITANCES},
+        {"direction", "function", "related_power_pin", "related_ground_pin", "max_capacitance", *CAPACITANCES,
+         "input_voltage", "output_voltage"},
         {"timing", "internal_power"},
     ),
     "timing": ({"related_pin", "timing_sense", "timing_type"}, set(DELAY_TABLES)),
@@ -50,6 +53,9 @@ GROUPS = {
     **{name: TABLE for name in DELAY_TABLES},
     **{name: TABLE for name, _ in ENERGY_TABLES},
 }
+# Level groups of source-coupled data pins and of control pins driven at the rails
+SCL_LEVELS = "scl_swing"
+RAIL_LEVELS = "rail"
 COMPLEX = {"technology", "capacitive_load_unit", "voltage_map", "index_1", "index_2"}
 REPEATED = {"voltage_map"}
 
@@ -522,6 +528,15 @@ class _Check:
                 self.problem(group.line, f"{name} has no pin {pin}")
         for pin in sorted(set(pins) - set(inputs) - set(outputs)):
             self.problem(pins[pin].line, f"{name} has pin {pin}, which is not characterised")
+        levels = pin_levels(result, where)
+        for pin, group in levels.items():
+            if pin in pins:
+                kind = "output_voltage" if pin in outputs else "input_voltage"
+                self.expect(pins[pin], kind, group, f"{name} pin {pin}")
+        for pin in sorted(set(pins) - set(levels)):
+            for kind in ("input_voltage", "output_voltage"):
+                if kind in pins[pin].attributes:
+                    self.problem(pins[pin].attributes[kind].line, f"{name} pin {pin} has {kind}, but is a full-swing pin")
         for pin, caps in inputs.items():
             if pin not in pins:
                 continue
@@ -540,6 +555,60 @@ class _Check:
             if pin in pins:
                 self.report.counts["pins"] += 1
                 self.output(pin, pins[pin], attributes, arcs[pin], f"{name} pin {pin}")
+
+
+def pin_levels(result, where):
+    """{pin: its level group} of a source-coupled result; empty for full-swing cells."""
+    if result.get("family") != "scl":
+        return {}
+    scl = _field(result, "scl", where, dict)
+    found = {pin: SCL_LEVELS for pin in _field(scl, "data_pins", f"{where} scl", list)}
+    found |= {pin: RAIL_LEVELS for pin in _field(scl, "control_pins", f"{where} scl", list)}
+    found |= {pin: SCL_LEVELS for pin in _field(result, "outputs", where, dict)}
+    return found
+
+
+def level_groups(result, where):
+    """{(group kind, name): {attribute: volts}} that a source-coupled result needs in its library."""
+    scl = _field(result, "scl", where, dict)
+    vdd = _figure(_field(_field(result, "corner", where, dict), "vdd", f"{where} corner"), f"{where} vdd")
+    stated = {tuple(_figures(levels, f"{where} scl output_levels"))
+              for levels in _field(scl, "output_levels", f"{where} scl", dict).values()}
+    if len(stated) != 1:
+        raise CheckError(f"{where} scl output_levels are not one pair for every output")
+    low, high = stated.pop()
+    swing_max = _figure(_field(scl, "swing_max", f"{where} scl"), f"{where} scl swing_max")
+    return {
+        ("input_voltage", SCL_LEVELS): {"vil": low, "vih": high, "vimin": 0.0, "vimax": vdd},
+        ("output_voltage", SCL_LEVELS): {"vol": low, "voh": high, "vomin": vdd - swing_max, "vomax": vdd},
+        ("input_voltage", RAIL_LEVELS): {"vil": 0.0, "vih": vdd, "vimin": 0.0, "vimax": vdd},
+    }
+
+
+def _levels(check, library, results):
+    """Compare the library's level groups with every source-coupled result."""
+    wanted = {}
+    for where, result in results:
+        if result.get("family") != "scl":
+            continue
+        for key, figures in level_groups(result, where).items():
+            if key in wanted and wanted[key] != figures:
+                check.problem(library.line, f"{where} needs other {key[0]} {key[1]} levels than another cell")
+            wanted[key] = figures
+    found = {}
+    for kind in ("input_voltage", "output_voltage"):
+        for group in library.children(kind):
+            if (kind, group.argument) in found:
+                check.problem(group.line, f"library has a second {kind} {group.argument}")
+            found[(kind, group.argument)] = group
+    for key in sorted(set(found) - set(wanted)):
+        check.problem(found[key].line, f"library has {key[0]} {key[1]}, which no characterised cell uses")
+    for key, figures in wanted.items():
+        if key not in found:
+            check.problem(library.line, f"library has no {key[0]} {key[1]}")
+            continue
+        for name, value in figures.items():
+            check.figure(found[key], name, value, f"{key[0]} {key[1]}", "other figures")
 
 
 def _definitions(check, library):
@@ -636,9 +705,11 @@ def check_library(char_dir, lib_path, corner, cells):
         check.problem(groups[name].line, f"library holds cell {name}, which is not in the cell list")
 
     # Compare each cell with its result
+    results = []
     for name in sorted(groups):
         path = Path(char_dir) / corner / f"{name}.json"
         result = read_result(path)
+        results.append((str(path), result))
         if result.get("cell") != name:
             raise CheckError(f"{path} holds cell {result.get('cell')}, not {name}")
         found = _field(_field(result, "corner", str(path), dict), "name", f"{path} corner", str)
@@ -652,6 +723,7 @@ def check_library(char_dir, lib_path, corner, cells):
         for where, value, line, quantity in figures:
             check.compare(value, quantities[quantity], f"{where} for {name}", line, "other figures")
         check.cell(groups[name], result, str(path))
+    _levels(check, library, results)
 
     for key in sorted(set(check.templates) - check.used):
         check.problem(check.templates[key].line, f"{key[0]} {key[1]} is used by no table")

@@ -17,6 +17,10 @@ ENERGY_TABLES = ("rise_energy", "fall_energy")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 SUPPLIES = ("VDD", "VSS")
 
+# Level groups of the source-coupled data pins and of pins driven at the rails
+SCL_LEVELS = "scl_swing"
+RAIL_LEVELS = "rail"
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])(?![A-Za-z0-9_])|([!&|^()]))")
 BINARY = {"|": "or", "&": "and", "^": "xor"}
 
@@ -340,7 +344,29 @@ def read_result(path):
         leakage.append({"when": when.strip(), "power": _value(_field(entry, "power", label), f"{label} power")})
     result["leakage"] = leakage
     result["cell_leakage"] = _value(_field(data, "cell_leakage", where), f"{where} cell_leakage")
+    result["scl"] = _scl(data, inputs, outputs, where) if data.get("family") == "scl" else None
     return result
+
+
+def _scl(data, inputs, outputs, where):
+    """The pin classes and levels of a source-coupled result."""
+    scl = _mapping(_field(data, "scl", where), f"{where} scl")
+    data_pins = _list(_field(scl, "data_pins", f"{where} scl"), f"{where} scl data_pins")
+    control_pins = _list(_field(scl, "control_pins", f"{where} scl"), f"{where} scl control_pins")
+    if sorted(data_pins + control_pins) != sorted(inputs):
+        raise ViewError(f"{where} scl data and control pins are not the inputs")
+    levels = {}
+    for key, pins in (("input_levels", data_pins), ("output_levels", list(outputs))):
+        found = _mapping(_field(scl, key, f"{where} scl"), f"{where} scl {key}")
+        pairs = {tuple(_list(found.get(pin), f"{where} scl {key} {pin}")) for pin in pins}
+        if len(pairs) != 1:
+            raise ViewError(f"{where} scl {key} are not one pair for every pin")
+        low, high = (_value(value, f"{where} scl {key}") for value in pairs.pop())
+        if high <= low:
+            raise ViewError(f"{where} scl {key} high {number(high)} is not above low {number(low)}")
+        levels[key] = (low, high)
+    swing_max = _value(_field(scl, "swing_max", f"{where} scl"), f"{where} scl swing_max")
+    return {"data_pins": data_pins, "control_pins": control_pins, "swing_max": swing_max, **levels}
 
 
 def load_result(char_dir, corner, cell):
@@ -428,6 +454,28 @@ def _supply_pins():
     ]
 
 
+def _voltage_lines(corner, results):
+    """Input and output levels of the source-coupled pins and of the rail-driven control pins."""
+    found = {(result["scl"]["output_levels"], result["scl"]["swing_max"]) for result in results if result["scl"]}
+    if not found:
+        return []
+    if len(found) != 1:
+        raise ViewError("source-coupled cells state different output levels")
+    (low, high), swing_max = found.pop()
+    vdd = corner["vdd"]
+    return [
+        f"  input_voltage ({SCL_LEVELS}) {{",
+        f"    vil : {number(low)} ;", f"    vih : {number(high)} ;",
+        "    vimin : 0 ;", f"    vimax : {number(vdd)} ;", "  }",
+        f"  output_voltage ({SCL_LEVELS}) {{",
+        f"    vol : {number(low)} ;", f"    voh : {number(high)} ;",
+        f"    vomin : {number(vdd - swing_max)} ;", f"    vomax : {number(vdd)} ;", "  }",
+        f"  input_voltage ({RAIL_LEVELS}) {{",
+        "    vil : 0 ;", f"    vih : {number(vdd)} ;",
+        "    vimin : 0 ;", f"    vimax : {number(vdd)} ;", "  }",
+    ]
+
+
 def _cell_lines(result, templates):
     name = result["cell"]
     lines = [f"  cell ({name}) {{", f"    area : {number(result['area'])} ;"]
@@ -452,6 +500,9 @@ def _cell_lines(result, templates):
             "      related_ground_pin : VSS ;",
         ]
         lines += [f"      {key} : {number(caps[key])} ;" for key in CAPACITANCES]
+        if result["scl"]:
+            group = SCL_LEVELS if pin in result["scl"]["data_pins"] else RAIL_LEVELS
+            lines.append(f"      input_voltage : {group} ;")
         lines.append("    }")
 
     # Write outputs and their arcs
@@ -464,6 +515,8 @@ def _cell_lines(result, templates):
             "      related_power_pin : VDD ;",
             "      related_ground_pin : VSS ;",
         ]
+        if result["scl"]:
+            lines.append(f"      output_voltage : {SCL_LEVELS} ;")
         if arcs:
             load = min(arc["index_2"][-1] for arc in arcs)
             lines.append(f"      max_capacitance : {number(load)} ;")
@@ -529,6 +582,7 @@ def library_lines(corner, results):
         f"  voltage_map (VDD, {vdd}) ;",
         "  voltage_map (VSS, 0) ;",
     ]
+    lines += _voltage_lines(corner, results)
     templates = _templates(results)
     lines += _template_lines(templates)
     for result in results:

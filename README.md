@@ -26,7 +26,7 @@ Areas are the `area_um2` figures of `signoff run signoff/itsal.toml`. `itsal_mux
 
 The transmission-gate multiplexers buffer A0 and A1 with inverters, so both data pins are gate loads, and pass the inverted data through two transmission gates to an output inverter. They are 11 sites (`sd`) and 12 sites (`db`) wide. Each transmission gate takes S on one device and its complement on the other, so both select nets must reach both gates from either side of the shared output node, and with poly and Metal1 alone that costs the room of two more sites than the static pair.
 
-Every multiplexer is wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Each `sd` cell shares one generator with its `db` twin (`itsal/layout/mux2.py`, `itsal/layout/mux2tg.py`), and `tests/test_twins.py` extracts both layouts with KLayout and holds them to the same devices and nets. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The source-coupled multiplexers `itsal_mux2scl_sd_1` and `itsal_mux2scl_db_1` and the buffer `itsal_bufscl_1` were chosen in ngspice before any layout (`doc/scl_design.rst`). They have one level of data pairs over NMOS switches whose gates take full-swing static levels, and they are drawn double height (7.56 µm, 69 sites for the `sd` cells and 70 for `itsal_mux2scl_db_1`), with VSS, VDD and VSS rails, because a load island fits only in the P band of such a cell (`doc/scl_floorplan.rst`; `doc/scl_design.rst`, Drawn cells). `itsal/layout/scl.py` draws all three, and they pass `drc`, `lvs`, `abutment`, `pex`, `lef` and `original`. Magic's extraction has no NWell-to-substrate capacitance, so `make extract` adds one capacitor per load island to their netlists (`python -m itsal.scl.islands`, 6.88 fF an island) and `signoff` uses those through `extracted`. The replica bias cell `itsal_sclbias_1` takes `IREF` and a reference `VREF` at VDD − 0.20 V on its own pin, and drives `VBN` and `VBP` (`doc/scl_design.rst`, Bias cell). `itsal/layout/sclbias.py` draws it double height, 304 sites wide, with its own substrate ties and a generated routing of its CMOS section on Metal2 and Metal3 (`itsal/layout/route.py`), and it passes the same drawn checks. The source-coupled specification rows run in `signoff run` on the extracted netlists of the gates and the bias cell with 2 pF of stripe on each bias net, over an `IREF` range of 100 nA to 1 µA; the bias cell's own rows add its loops' phase margin, settling, start-up and replica error. The sizing study keeps the ideal replica loop of `benches/ideal`. The routed block places all four cells. The source-coupled timing views are not built yet. `signoff/pending` lists every part of the request that is still missing.
+Every multiplexer is wired in poly and Metal1 only, and every signal pin covers at least two Via1 access sites. Each `sd` cell shares one generator with its `db` twin (`itsal/layout/mux2.py`, `itsal/layout/mux2tg.py`), and `tests/test_twins.py` extracts both layouts with KLayout and holds them to the same devices and nets. Cells carry no ties, so a row needs `itsal_tap_1` at least every 18 µm and at both ends. The source-coupled multiplexers `itsal_mux2scl_sd_1` and `itsal_mux2scl_db_1` and the buffer `itsal_bufscl_1` were chosen in ngspice before any layout (`doc/scl_design.rst`). They have one level of data pairs over NMOS switches whose gates take full-swing static levels, and they are drawn double height (7.56 µm, 69 sites for the `sd` cells and 70 for `itsal_mux2scl_db_1`), with VSS, VDD and VSS rails, because a load island fits only in the P band of such a cell (`doc/scl_floorplan.rst`; `doc/scl_design.rst`, Drawn cells). `itsal/layout/scl.py` draws all three, and they pass `drc`, `lvs`, `abutment`, `pex`, `lef` and `original`. Magic's extraction has no NWell-to-substrate capacitance, so `make extract` adds one capacitor per load island to their netlists (`python -m itsal.scl.islands`, 6.88 fF an island) and `signoff` uses those through `extracted`. The replica bias cell `itsal_sclbias_1` takes `IREF` and a reference `VREF` at VDD − 0.20 V on its own pin, and drives `VBN` and `VBP` (`doc/scl_design.rst`, Bias cell). `itsal/layout/sclbias.py` draws it double height, 304 sites wide, with its own substrate ties and a generated routing of its CMOS section on Metal2 and Metal3 (`itsal/layout/route.py`), and it passes the same drawn checks. The source-coupled specification rows run in `signoff run` on the extracted netlists of the gates and the bias cell with 2 pF of stripe on each bias net, over an `IREF` range of 100 nA to 1 µA; the bias cell's own rows add its loops' phase margin, settling, start-up and replica error. The sizing study keeps the ideal replica loop of `benches/ideal`. The routed block places all four cells. The two multiplexers and the buffer have Liberty, Verilog and datasheets from the project's own characterisation (Timing views). The bias cell has no timing view. `signoff/pending` lists every part of the request that is still missing.
 
 ## Set-up
 
@@ -51,7 +51,17 @@ The whole `signoff run` of commit e77aec2 took 15 s of wall time (68 CPU-seconds
 
 ## Timing views
 
-The characteriser `itsal.char` simulates the netlist that `signoff extract` writes, with the kit's ngspice models at both locked corners. Static tables are 5 × 5, over 0.02 to 1.5 ns of input slew (20 to 80 %) and 1 to 40 fF of load, with delays at 50 % of VDD. Each deck sweeps its table inside one ngspice process, and the decks run in a pool with one ngspice thread per worker. Energy is the charge from VDD per output transition less the standing current and the load's CV², and leakage covers every input state. Each characterisation uses 660 ngspice runs per corner for the library (1,320 of the 2,800-run static budget over both corners) and 158 per corner for the kit's `sg13g2_mux2_1`. In the clean-clone `.ci/run` of commit e77aec2 it took 59 s on 8 cores.
+The characteriser `itsal.char` simulates the netlist that `signoff extract` writes, with the kit's ngspice models at both locked corners. Static tables are 5 × 5, over 0.02 to 1.5 ns of input slew (20 to 80 %) and 1 to 40 fF of load, with delays at 50 % of VDD. Each deck sweeps its table inside one ngspice process, and the decks run in a pool with one ngspice thread per worker. Energy is the charge from VDD per output transition less the standing current and the load's CV², and leakage covers every input state. Each characterisation uses 660 ngspice runs per corner for the static cells (1,320 of the 2,800-run static budget over both corners) and 158 per corner for the kit's `sg13g2_mux2_1`. In the clean-clone `.ci/run` of commit e77aec2 it took 59 s on 8 cores.
+
+The source-coupled cells are characterised on the netlists that `signoff` simulates for them (`extracted`, Magic's netlist with the island capacitors) with the same fixture as `signoff`: the bias cell fed with 100 nA of `IREF` through a PMOS mirror, `VREF` at VDD − 0.2 V and 2 pF of stripe on `VBN` and `VBP`. The fixture's lines are read from `signoff/itsal.toml`, and the characteriser stops when the fixture leaves a bias pin of the cell floating. The data pins `A`/`A_N` switch together between their configured levels (VDD − 0.2 V and VDD), and the control pins `S`/`S_N` switch together between the rails. Input thresholds are at 50 % of each pin's own levels, and output delays and slews are taken at 50 % and at 20 and 80 % of the output's own settled levels before and after the edge, as `signoff` measures a reduced-swing output. A point fails when an output moves by less than half of its stated window or has not settled to 0.5 % of its swing by the next edge.
+
+| item | data pins | control pins |
+|---|---|---|
+| table | 4 × 4 | 5 × 4 |
+| input slew (20 to 80 %) | 0.5, 1, 2 and 4 times the operating slew | 0.02 to 1.5 ns, the static axis |
+| load on each output | 1, 3, 10 and 40 fF | 1, 3, 10 and 40 fF |
+
+The operating slew is the slower output edge of an `itsal_bufscl_1` that drives another one through 2 fF of wire on each net, simulated at each corner before the tables and rounded to two digits. It was 100 ns at `typ_0p80V_25C` and 85 ns at `slow_0p72V_m40C` in the `make liberty` run that wrote the committed libraries. Each deck holds one transient at one load in which the pin pair rises and falls once for every slew. Both outputs are measured in every transient, and each carries half of the cell's energy. Leakage is the static power of the cell with its fixture from every source, so it holds `I_SS`, the bias cell's own current and both mirror branches, as `signoff` measures it. Energy follows `signoff`'s definition: the charge from VDD beyond the standing current, less C·VDD²/2 for each switching output. The tail draws a constant current, so the supply delivers almost no charge beyond `I_SS` and the tables hold close to −C·VDD²/2 per output. The datasheets give `I_SS` and the bias cell's own current apart. The family takes 243 ngspice runs per corner (486 of the 1,000-point budget over both corners), and `tests/test_char_scl.py` holds the count to that budget.
 
 | view | built into | committed in |
 |---|---|---|
@@ -85,7 +95,7 @@ The die is 192.00 by 37.80 µm and the core holds eight single rows, 380 sites l
 
 The bias nets `VBN` and `VBP` are driven by `u_bias` inside the block and are not block pins. You bring the reference current to `IREF` and VDD − 0.20 V to `VREF`. `flow/platform/bias_grid.tcl` makes each bias net special, so the router keeps off it, and draws a Metal2 stripe along its bias track in every single row, mirrored in the FS rows. The stripes lie exactly on the full-width `VBN` and `VBP` pins of both halves of every double-height cell (y = 0.56, 3.22, 4.34 and 7.00 in the cell), so the cells are connected where they sit. One Metal4 strap for each net (x = 13.68 for `VBN`, 14.64 for `VBP`) drops through Via2 and a Metal3 patch to the stripe of every row and joins them. The strap's Via2 is drawn no taller than the stripe, because the kit's `Via2_XX` stands 5 nm beyond it and comes closer than M2.b to the source-coupled cells' Metal2 at the edge of the keep-out band.
 
-The netlist is final as written. No step buffers ports, repairs or resizes, and every instance and net is `dont_touch`. The source-coupled cells and the bias cell have no Liberty yet, so the flow reads the static cells' library only and `link_design` takes the others from their LEF as cells without timing (warning ORD-2011). No step of the flow needs their timing. `itsal/block/report.py` compares the routed DEF with the written netlist and writes `build/block/summary.json` with the detailed-route violations, the routed wirelength and the flow time.
+The netlist is final as written. No step buffers ports, repairs or resizes, and every instance and net is `dont_touch`. The bias cell has no Liberty, so `link_design` takes it from its LEF as a cell without timing (warning ORD-2011). The bias pins `VBN` and `VBP` are no signals and are left out of Liberty, so OpenROAD warns that the source-coupled cells' LEF and Liberty pins differ (ORD-2001 and ORD-2002). No step of the flow needs their timing. `itsal/block/report.py` compares the routed DEF with the written netlist and writes `build/block/summary.json` with the detailed-route violations, the routed wirelength and the flow time.
 
 `itsal/block/bias.py` reads the routed DEF with the LEF of the platform and follows each bias net through its stripes, vias and strap to the pin shapes of every instance on it. It fails when a pin shape does not reach the bias cell's own piece, when the net is driven by more or fewer than one instance, or when a bias shape touches VDD, VSS or the other bias net. You can run it by hand:
 
