@@ -532,3 +532,21 @@ def test_unused_level_group_fails(scl_library):
     replace_text(scl_library, "  input_voltage (rail) {", "  input_voltage (spare) {\n    vil : 0 ;\n  }\n  input_voltage (rail) {")
     problems = scl_problems(scl_library)
     assert any("spare, which no characterised cell uses" in problem for problem in problems), problems
+
+
+def test_scl_bias_pin_missing_fails(scl_library):
+    text = scl_library.read_text()
+    start = text.index("    pin (VBN) {")
+    end = text.index("    }\n", start) + len("    }\n")
+    scl_library.write_text(text[:start] + text[end:])
+    problems = scl_problems(scl_library)
+    assert any("has no pin VBN" in problem for problem in problems), problems
+
+
+def test_scl_bias_pin_with_a_capacitance_fails(scl_library):
+    text = scl_library.read_text()
+    start = text.index("    pin (VBP) {")
+    position = text.index("      direction : input ;", start) + len("      direction : input ;\n")
+    scl_library.write_text(text[:position] + "      capacitance : 1 ;\n" + text[position:])
+    problems = scl_problems(scl_library)
+    assert any("bias pin VBP has capacitance" in problem for problem in problems), problems

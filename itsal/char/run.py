@@ -12,7 +12,7 @@ from pathlib import Path
 from itsal.char import deck as decks
 from itsal.char import scl
 from itsal.char.logic import arcs, states, timing_sense, when
-from itsal.char.setup import CharError, STATIC_LOADS, STATIC_SLEWS
+from itsal.char.setup import CharError, STATIC_LOADS, STATIC_SLEWS, grid, index_of
 from itsal.kit import kit_root
 
 # A hung ngspice is a failure, never a pass; this is far beyond any deck's run time
@@ -184,26 +184,6 @@ def collect(cell, corner, results):
         "leakage": leakage,
         "cell_leakage": sum(item["power"] for item in leakage) / len(leakage),
     }
-
-
-def index_of(axis, value):
-    for index, point in enumerate(axis):
-        if abs(point - value) <= 1e-6 * max(1.0, abs(point)):
-            return index
-    raise CharError(f"value {value} is not on the axis {axis}")
-
-
-def grid(entry, direction, field, slews, loads):
-    table = []
-    for i in range(len(slews)):
-        row = []
-        for j in range(len(loads)):
-            point = entry["points"].get((i, j), {})
-            if direction not in point:
-                raise CharError(f"missing {direction} result at slew {slews[i]} ns, load {loads[j]} fF")
-            row.append(round(point[direction][field], 6))
-        table.append(row)
-    return table
 
 
 def operating_slews(cells, corners, work):

@@ -11,7 +11,7 @@ from pathlib import Path
 from itsal import build
 from itsal.char.deck import MARKER, RAMP_PER_SLEW, Deck
 from itsal.char.logic import LogicError, arcs, parse, states, timing_sense, variables, when
-from itsal.char.setup import CharError, Cell, ROOT, SUPPLIES, STATIC_SLEWS, lef_area, read_ports
+from itsal.char.setup import CharError, Cell, ROOT, SUPPLIES, STATIC_SLEWS, grid, index_of, lef_area, read_ports
 
 # Load axis (fF) of every source-coupled table, and the slew axis as multiples of the operating slew
 LOADS = (1.0, 3.0, 10.0, 40.0)
@@ -558,9 +558,9 @@ def collect(cell, corner, results, slews):
         arc = {"output": output, "related": pin, "sense": timing_sense(entry["senses"]),
                "side_states": sorted(entry["sides"]), "index_1": list(axis), "index_2": list(LOADS)}
         for direction in ("rise", "fall"):
-            arc[f"cell_{direction}"] = grid(entry, direction, 0, axis)
-            arc[f"{direction}_transition"] = grid(entry, direction, 1, axis)
-            arc[f"{direction}_energy"] = grid(entry, direction, 2, axis)
+            arc[f"cell_{direction}"] = grid(entry, direction, 0, axis, LOADS)
+            arc[f"{direction}_transition"] = grid(entry, direction, 1, axis, LOADS)
+            arc[f"{direction}_energy"] = grid(entry, direction, 2, axis, LOADS)
         arcs_out.append(arc)
 
     inputs = {}
@@ -589,6 +589,7 @@ def collect(cell, corner, results, slews):
         "scl": {
             "operating_slew": slews[OPERATING],
             "data_pins": [name for pin in cell.scl.data for name in (pin, cell.scl.pairs[pin])],
+            "bias_pins": list(cell.scl.bias),
             "control_pins": [name for pin in cell.scl.controls for name in (pin, cell.scl.pairs[pin])],
             "input_levels": levels,
             "output_levels": stated,
@@ -598,23 +599,3 @@ def collect(cell, corner, results, slews):
             "output_at_rest": {output: [round(value, 6) for value in found] for output, found in extra["levels"].items()},
         },
     }
-
-
-def index_of(axis, value):
-    for index, point in enumerate(axis):
-        if abs(point - value) <= 1e-6 * max(1.0, abs(point)):
-            return index
-    raise CharError(f"value {value} is not on the axis {list(axis)}")
-
-
-def grid(entry, direction, position, axis):
-    table = []
-    for i in range(len(axis)):
-        row = []
-        for j in range(len(LOADS)):
-            point = entry["points"].get((i, j), {})
-            if direction not in point:
-                raise CharError(f"missing {direction} result at slew {axis[i]} ns, load {LOADS[j]} fF")
-            row.append(round(point[direction][position], 6))
-        table.append(row)
-    return table

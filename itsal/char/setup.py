@@ -124,3 +124,25 @@ def load_cell(name, extracted=ROOT / "build" / "extracted", lef_dir=ROOT / "buil
     except LogicError as error:
         raise CharError(f"{name}: {error}") from error
     return Cell(name, family, netlist, ports, dict(functions), lef_area(lef, name), inputs)
+
+
+# Tables
+
+def index_of(axis, value):
+    for index, point in enumerate(axis):
+        if abs(point - value) <= 1e-6 * max(1.0, abs(point)):
+            return index
+    raise CharError(f"value {value} is not on the axis {list(axis)}")
+
+
+def grid(entry, direction, field, slews, loads):
+    table = []
+    for i in range(len(slews)):
+        row = []
+        for j in range(len(loads)):
+            point = entry["points"].get((i, j), {})
+            if direction not in point:
+                raise CharError(f"missing {direction} result at slew {slews[i]} ns, load {loads[j]} fF")
+            row.append(round(point[direction][field], 6))
+        table.append(row)
+    return table

@@ -523,11 +523,20 @@ class _Check:
 
         # Compare every pin
         pins = self.unique(group.children("pin"), lambda pin: pin.argument, name, "pin")
-        for pin in [*inputs, *outputs]:
+        bias = bias_pins(result, where)
+        for pin in [*inputs, *outputs, *bias]:
             if pin not in pins:
                 self.problem(group.line, f"{name} has no pin {pin}")
-        for pin in sorted(set(pins) - set(inputs) - set(outputs)):
+        for pin in sorted(set(pins) - set(inputs) - set(outputs) - set(bias)):
             self.problem(pins[pin].line, f"{name} has pin {pin}, which is not characterised")
+        for pin in bias:
+            if pin in pins:
+                self.expect(pins[pin], "direction", "input", f"{name} bias pin {pin}")
+                extra = sorted(set(pins[pin].attributes) - {"direction", "related_power_pin", "related_ground_pin"})
+                for key in extra:
+                    self.problem(pins[pin].attributes[key].line, f"{name} bias pin {pin} has {key}")
+                for child in pins[pin].groups:
+                    self.problem(child.line, f"{name} bias pin {pin} has a {child.kind} group")
         levels = pin_levels(result, where)
         for pin, group in levels.items():
             if pin in pins:
@@ -566,6 +575,13 @@ def pin_levels(result, where):
     found |= {pin: RAIL_LEVELS for pin in _field(scl, "control_pins", f"{where} scl", list)}
     found |= {pin: SCL_LEVELS for pin in _field(result, "outputs", where, dict)}
     return found
+
+
+def bias_pins(result, where):
+    """The bias pins of a source-coupled result; none for full-swing cells."""
+    if result.get("family") != "scl":
+        return []
+    return _field(_field(result, "scl", where, dict), "bias_pins", f"{where} scl", list)
 
 
 def level_groups(result, where):

@@ -366,7 +366,12 @@ def _scl(data, inputs, outputs, where):
             raise ViewError(f"{where} scl {key} high {number(high)} is not above low {number(low)}")
         levels[key] = (low, high)
     swing_max = _value(_field(scl, "swing_max", f"{where} scl"), f"{where} scl swing_max")
-    return {"data_pins": data_pins, "control_pins": control_pins, "swing_max": swing_max, **levels}
+    bias_pins = _list(_field(scl, "bias_pins", f"{where} scl"), f"{where} scl bias_pins")
+    clash = set(bias_pins) & (set(inputs) | set(outputs) | set(SUPPLIES))
+    if not bias_pins or clash or not all(isinstance(pin, str) and pin for pin in bias_pins):
+        raise ViewError(f"{where} scl bias_pins {bias_pins} are no separate pins")
+    return {"data_pins": data_pins, "control_pins": control_pins, "bias_pins": bias_pins,
+            "swing_max": swing_max, **levels}
 
 
 def load_result(char_dir, corner, cell):
@@ -504,6 +509,11 @@ def _cell_lines(result, templates):
             group = SCL_LEVELS if pin in result["scl"]["data_pins"] else RAIL_LEVELS
             lines.append(f"      input_voltage : {group} ;")
         lines.append("    }")
+
+    # Write bias pins, which a block's stripes hold and no arc starts from
+    for pin in result["scl"]["bias_pins"] if result["scl"] else []:
+        lines += [f"    pin ({pin}) {{", "      direction : input ;", "      related_power_pin : VDD ;",
+                  "      related_ground_pin : VSS ;", "    }"]
 
     # Write outputs and their arcs
     for pin, attributes in result["outputs"].items():

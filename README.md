@@ -95,7 +95,7 @@ The die is 192.00 by 37.80 µm and the core holds eight single rows, 380 sites l
 
 The bias nets `VBN` and `VBP` are driven by `u_bias` inside the block and are not block pins. You bring the reference current to `IREF` and VDD − 0.20 V to `VREF`. `flow/platform/bias_grid.tcl` makes each bias net special, so the router keeps off it, and draws a Metal2 stripe along its bias track in every single row, mirrored in the FS rows. The stripes lie exactly on the full-width `VBN` and `VBP` pins of both halves of every double-height cell (y = 0.56, 3.22, 4.34 and 7.00 in the cell), so the cells are connected where they sit. One Metal4 strap for each net (x = 13.68 for `VBN`, 14.64 for `VBP`) drops through Via2 and a Metal3 patch to the stripe of every row and joins them. The strap's Via2 is drawn no taller than the stripe, because the kit's `Via2_XX` stands 5 nm beyond it and comes closer than M2.b to the source-coupled cells' Metal2 at the edge of the keep-out band.
 
-The netlist is final as written. No step buffers ports, repairs or resizes, and every instance and net is `dont_touch`. The bias cell has no Liberty, so `link_design` takes it from its LEF as a cell without timing (warning ORD-2011). The bias pins `VBN` and `VBP` are no signals and are left out of Liberty, so OpenROAD warns that the source-coupled cells' LEF and Liberty pins differ (ORD-2001 and ORD-2002). No step of the flow needs their timing. `itsal/block/report.py` compares the routed DEF with the written netlist and writes `build/block/summary.json` with the detailed-route violations, the routed wirelength and the flow time.
+The netlist is final as written. No step buffers ports, repairs or resizes, and every instance and net is `dont_touch`. The bias cell has no Liberty, so `link_design` takes it from its LEF as a cell without timing (warning ORD-2011). The bias pins `VBN` and `VBP` stand in Liberty as input pins with no capacitance and no arc, because a stripe holds them and no signal starts there. Without them OpenROAD dropped the cells' bias connections from the netlist (warnings ORD-2001 and ORD-2002), and `tests/test_block.py` found `VBN` reaching the bias cell alone. `itsal/block/report.py` compares the routed DEF with the written netlist and writes `build/block/summary.json` with the detailed-route violations, the routed wirelength and the flow time.
 
 `itsal/block/bias.py` reads the routed DEF with the LEF of the platform and follows each bias net through its stripes, vias and strap to the pin shapes of every instance on it. It fails when a pin shape does not reach the bias cell's own piece, when the net is driven by more or fewer than one instance, or when a bias shape touches VDD, VSS or the other bias net. You can run it by hand:
 
