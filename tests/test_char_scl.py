@@ -548,3 +548,27 @@ def test_point_splits_the_edge_energy_between_outputs(buffer):
     print("window", window, "s, per output", found["Y"]["rise"][2], found["Y_N"]["fall"][2], "fJ")
     assert found["Y"]["rise"][2] == pytest.approx(share, abs=1e-9)
     assert found["Y_N"]["fall"][2] == pytest.approx(share, abs=1e-9)
+
+
+# Tail current between the ends of a point's two edges
+@pytest.mark.parametrize("share, settled", [(1.011, False), (0.989, False), (1.009, True), (0.991, True)])
+def test_tail_current_just_past_its_bound(buffer, share, settled):
+    deck = buffer_deck(buffer, scl.LOADS[0])
+    row = echo_row(buffer, SLEWS[0], scl.LOADS[0])
+    second = 2 + 5 + 5 * len(buffer.functions) + 4
+    row[second] *= share
+    print(f"second edge's tail current at {share:.3f} of the first")
+    if settled:
+        values(buffer, row, deck.meta)
+    else:
+        with pytest.raises(CharError, match="tail current moved"):
+            values(buffer, row, deck.meta)
+
+
+def test_no_tail_current_fails(buffer):
+    deck = buffer_deck(buffer, scl.LOADS[0])
+    row = echo_row(buffer, SLEWS[0], scl.LOADS[0])
+    for edge in (0, 1):
+        row[2 + edge * (5 + 5 * len(buffer.functions)) + 4] = 0.0
+    with pytest.raises(CharError, match="tail current moved"):
+        values(buffer, row, deck.meta)

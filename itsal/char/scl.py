@@ -24,8 +24,10 @@ SETTLE = 400.0
 SETTLE_PER_FF = 20.0
 MAX_STEP = 5.0
 
-# An output must move by less than this share of its swing over the last tenth of its settling time
+# An output must move by less than this share of its swing over the last tenth of its settling time,
+# and the tail current by less than this share between the ends of a point's two edges
 SETTLED = 0.005
+SETTLED_TAIL = 0.01
 
 # Loaded stage for the operating slew: an itsal_bufscl_1 driving another, with this wire on each net
 STAGE = "itsal_bufscl_1"
@@ -47,7 +49,6 @@ class Family:
     fixture: str
     fixture_cells: dict
     bias: list
-    slews: tuple = ()
     extra: dict = field(default_factory=dict)
 
 
@@ -167,6 +168,7 @@ def load_cell(name, lef_dir, config_path):
     for other in config.get("cell", []):
         if other.get("name") and re.search(rf"(?im)^\s*x\S*\s.*\s{re.escape(other['name'])}\s*$", fixture):
             cells[other["name"]] = netlist_path(config, other, other["name"], config_path)
+
     # Greatest swing of the window, for the lowest level an output may reach
     rows = [row for row in config.get("spec", []) if row.get("name") == SWING_MAX_ROW]
     if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)) or rows[0].get("unit") != "mV":
@@ -238,12 +240,10 @@ def pin_levels(cell, pin, vdd):
     return 0.0, vdd
 
 
-def held_sources(cell, state, vdd, skip=()):
+def held_sources(cell, state, vdd):
     """DC sources of each primary and its complement at a state."""
     lines = []
     for pin, value in state.items():
-        if pin in skip:
-            continue
         low, high = pin_levels(cell, pin, vdd)
         complement = cell.scl.pairs[pin]
         lines.append(f"v{pin.lower()} {pin} 0 {high if value else low:.6g}")
@@ -483,9 +483,16 @@ def point_values(row, meta, outputs):
     if entry is None or abs(row[1] - load) > 1e-9 * max(1.0, load):
         raise CharError(f"{where}: the result line names slew {row[0]:g} and load {row[1]:g}")
     _, rise, fall, stop = entry
+    edges = edge_values(row, meta, outputs)
+
+    # The bias must hold the tail current, judged on the current and not on VBN
+    tails = [supply[4] for supply, _ in edges]
+    if min(tails) <= 0 or abs(tails[1] - tails[0]) > SETTLED_TAIL * max(tails):
+        raise CharError(f"{where}: the tail current moved from {tails[0] * 1e9:.4g} to {tails[1] * 1e9:.4g} nA "
+                        f"between the ends of the two edges ({SETTLED_TAIL:.0%} allowed)")
     found, charges = {}, {}
-    for edge, ((charge, standing, pin_charge, complement_charge, tail), per_output), (start, finish) in zip(
-            (0, 1), edge_values(row, meta, outputs), ((rise, fall), (fall, stop))):
+    for edge, ((charge, standing, pin_charge, complement_charge, _), per_output), (start, finish) in zip(
+            (0, 1), edges, ((rise, fall), (fall, stop))):
         joules = energy(charge, standing, (finish - start) * 1e-9, load, vdd, len(outputs))
         for output, (delay, transition, before, after, residue) in per_output.items():
             # Half the stated window only shows that the output switched; the window is the spec rows' to judge
@@ -501,8 +508,7 @@ def point_values(row, meta, outputs):
             direction = "rise" if after > before else "fall"
             if direction in found.get(output, {}):
                 raise CharError(f"{where}: {output} makes two {direction} edges")
-            found.setdefault(output, {})[direction] = (delay * 1e9, transition * 1e9, joules / len(outputs),
-                                                       min(before, after), max(before, after), tail)
+            found.setdefault(output, {})[direction] = (delay * 1e9, transition * 1e9, joules / len(outputs))
 
         # Charge into each input of the pair over its own swing, in fF
         moving = "rise" if edge == 0 else "fall"
