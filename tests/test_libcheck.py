@@ -550,3 +550,29 @@ def test_scl_bias_pin_with_a_capacitance_fails(scl_library):
     scl_library.write_text(text[:position] + "      capacitance : 1 ;\n" + text[position:])
     problems = scl_problems(scl_library)
     assert any("bias pin VBP has capacitance" in problem for problem in problems), problems
+
+
+# Source-coupled results the Liberty writer refuses
+def planted_scl_result(tmp_path, edit):
+    data = json.loads((SCL_CHAR / SLOW / "itsal_mux2scl_sd_1.json").read_text())
+    edit(data)
+    path = tmp_path / "itsal_mux2scl_sd_1.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: data["scl"].__setitem__("bias_pins", ["VBN", "S"]), "bias_pins"),
+    (lambda data: data["scl"].__setitem__("bias_pins", []), "bias_pins"),
+    (lambda data: data["scl"].pop("bias_pins"), "bias_pins"),
+    (lambda data: data["scl"]["output_levels"].__setitem__("Y_N", [0.555, 0.697]), "output_levels"),
+    (lambda data: data["scl"]["input_levels"].update({pin: [0.72, 0.52] for pin in data["scl"]["input_levels"]}),
+     "not above"),
+    (lambda data: data["scl"].__setitem__("control_pins", ["S"]), "not the inputs"),
+    (lambda data: data["scl"].__setitem__("swing_max", "wide"), "swing_max"),
+])
+def test_garbled_scl_result_fails(tmp_path, edit, message):
+    path = planted_scl_result(tmp_path, edit)
+    with pytest.raises(liberty.ViewError, match=message) as caught:
+        liberty.read_result(path)
+    print(f"refused: {caught.value}")

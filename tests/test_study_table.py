@@ -245,7 +245,7 @@ CHANGES = {
     "zero_slew": (lambda data: data["scl"].__setitem__("operating_slew", 0.0), "not positive"),
     "short_iss": (lambda data: data["scl"]["iss"].pop(), "iss"),
     "zero_bias": (lambda data: data["scl"]["fixture_current"].__setitem__(0, 0.0), "fixture_current"),
-    "no_control_pins": (lambda data: data["scl"].pop("control_pins"), "garbled"),
+    "no_control_pins": (lambda data: data["scl"].pop("control_pins"), "control_pins"),
     "arc_from_bias": (lambda data: data["arcs"][0].__setitem__("related", "VBN"), "no data or control pin"),
 }
 

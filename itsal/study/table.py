@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 from itsal.char.setup import corners
+from itsal.views import datasheet
+from itsal.views.datasheet import words
 from itsal.views.liberty import ViewError
 from itsal.views.verilog import interpolate, operating_slew
 
@@ -37,25 +39,14 @@ class TableError(Exception):
 
 
 def scl_part(data):
-    """The source-coupled object of a result, with every arc's pin a data or a control pin."""
+    """The source-coupled object of a result, checked as the datasheet checks it."""
     where = f"{data['cell']} at {data['corner']['name']}"
-    scl = data.get("scl")
-    if data.get("family") != "scl" or not isinstance(scl, dict):
+    if data.get("family") != "scl" or not isinstance(data.get("scl"), dict):
         raise TableError(f"{where} is no source-coupled result with its scl object")
     try:
-        if not scl["operating_slew"] > 0:
-            raise TableError(f"{where}: operating slew {scl['operating_slew']} ns is not positive")
-        pins = set(scl["data_pins"]) | set(scl["control_pins"])
-        for arc in data["arcs"]:
-            if arc["related"] not in pins:
-                raise TableError(f"{where}: arc from {arc['related']}, which is no data or control pin")
-        for key in ("iss", "fixture_current"):
-            values = scl[key]
-            if not values or len(values) != len(data["leakage"]) or not all(value > 0 for value in values):
-                raise TableError(f"{where}: scl {key} holds no positive current for every leakage state")
-    except (KeyError, TypeError) as error:
-        raise TableError(f"{where}: the scl object is garbled ({error!r})") from error
-    return scl
+        return datasheet.scl_part(data)
+    except ViewError as error:
+        raise TableError(str(error)) from error
 
 
 def figures(data):
@@ -65,8 +56,6 @@ def figures(data):
     """
     if not data["arcs"]:
         raise TableError(f"{data['cell']} has no arcs")
-    if data.get("family") == "scl":
-        scl_part(data)
     delays, energies = [], []
     try:
         for arc in data["arcs"]:
@@ -110,11 +99,6 @@ def load(char, corner, cell):
         return json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise TableError(f"cannot read {path}: {error}") from error
-
-
-def words(items):
-    items = list(items)
-    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
 
 
 def write(char, out, block=None, rows=ROWS, netlist=NETLIST):

@@ -18,10 +18,9 @@ SPEC_SUMMARY = "doc/study/scl_spec.rst"
 
 # Source-coupled family
 COMPLEMENT = "_N"
-SCL_KEYS = ("operating_slew", "data_pins", "control_pins", "input_levels", "output_levels", "swing_max",
-            "iss", "fixture_current", "output_at_rest")
+SCL_KEYS = ("operating_slew", "data_pins", "control_pins", "bias_pins", "input_levels", "output_levels",
+            "swing_max", "iss", "fixture_current", "output_at_rest")
 WINDOW_ROWS = ("scl_swing_min", "scl_swing_max")
-BIAS_PINS = ("VBN", "VBP")
 AMPERES = {"p": "pA", "n": "nA", "u": "µA", "m": "mA"}
 
 
@@ -63,7 +62,7 @@ def scl_part(result):
     missing = [key for key in SCL_KEYS if key not in scl]
     if missing:
         raise ViewError(f"{where}: the scl object has no {', '.join(missing)}")
-    for key, kind in (("data_pins", list), ("control_pins", list), ("input_levels", dict),
+    for key, kind in (("data_pins", list), ("control_pins", list), ("bias_pins", list), ("input_levels", dict),
                       ("output_levels", dict), ("output_at_rest", dict)):
         if not isinstance(scl[key], kind):
             raise ViewError(f"{where}: scl {key} is no {kind.__name__}")
@@ -76,8 +75,9 @@ def scl_part(result):
         if arc["related"] not in pins:
             raise ViewError(f"{where}: arc from {arc['related']}, which is no data or control pin")
     states = len(result["leakage"])
-    figures(scl["iss"], states, f"{where} iss")
-    figures(scl["fixture_current"], states, f"{where} fixture_current")
+    for key in ("iss", "fixture_current"):
+        if min(figures(scl[key], states, f"{where} {key}") or [0]) <= 0:
+            raise ViewError(f"{where}: scl {key} holds no positive current for every leakage state")
     for output in result["outputs"]:
         figures(scl["output_at_rest"].get(output), states, f"{where} output_at_rest {output}")
         figures(scl["output_levels"].get(output), 2, f"{where} output_levels {output}")
@@ -292,7 +292,7 @@ def level_of(result, port):
         return "reduced swing"
     if port in scl["control_pins"]:
         return "rail"
-    if port in BIAS_PINS:
+    if port in scl["bias_pins"]:
         return "bias"
     return ""
 
@@ -308,7 +308,7 @@ def pin_levels_text(results):
              f"The characterisation drives the data pins {words(spans)}."]
     if controls:
         lines[-1] += (f" The control pins {words(f'``{pin}``' for pin in controls)} swing from rail to rail.")
-    lines[-1] += " ``VBN`` and ``VBP`` take their bias from an ``itsal_sclbias_1`` cell."
+    lines[-1] += f" {words(f'``{pin}``' for pin in first['bias_pins'])} take their bias from an ``itsal_sclbias_1`` cell."
     return lines + [""]
 
 
