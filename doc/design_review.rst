@@ -113,7 +113,7 @@ Where a row's test comes with a later part, the table says so.
      - The characteriser prints its run counts per family and corner.
        ``tests/test_char.py`` holds the static family to 2,800 runs and
        ``tests/test_char_scl.py`` the source-coupled family to 1,000 points
-       over both corners (486 in use). The duration in the CI log is recorded
+       over both corners (646 in use). The duration in the CI log is recorded
        with each landing.
    * - 6
      - ``signoff`` takes leakage as the whole static power of a cell with its
@@ -413,3 +413,9 @@ comes with a later part, the row says so.
      - Each bisection takes seven steps, which gives 546 over both corners.
      - The run-count test of the characteriser holds the latch to 546 steps
        over both corners. It comes with the latch.
+   * - 23
+     - Select tables came from edges after a 0.6 µs hold, up to 20 % faster
+       than a held select.
+     - high
+     - Each control edge starts from its own operating point.
+     - ``tests/test_scl_select_hold.py`` at both corners.

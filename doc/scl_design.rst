@@ -857,8 +857,11 @@ Run counts
    * - ``tests/test_scl_island_delay.py``
      - 2
      - ``make test``
+   * - ``tests/test_scl_select_hold.py``
+     - 8
+     - ``make test``
    * - characterisation (``itsal.char``)
-     - 243 a corner
+     - 323 a corner
      - ``make liberty``
 
 The five ``signoff`` benches, 516 runs, took 214 s of the ``spec`` check in the

@@ -535,8 +535,8 @@ def test_energy_of_returned_charge_is_negative():
 def test_point_splits_the_edge_energy_between_outputs(buffer):
     deck = buffer_deck(buffer, 10.0)
     row = echo_row(buffer, SLEWS[1], 10.0)
-    _, rise, fall, _ = deck.meta["edges"][1]
-    window = (fall - rise) * 1e-9
+    (start, finish), _ = deck.meta["windows"][SLEWS[1]]
+    window = (finish - start) * 1e-9
 
     # Edge draws 1 fC
     for edge in (0, 1):
@@ -572,3 +572,113 @@ def test_no_tail_current_fails(buffer):
         row[2 + edge * (5 + 5 * len(buffer.functions)) + 4] = 0.0
     with pytest.raises(CharError, match="tail current moved"):
         values(buffer, row, deck.meta)
+
+
+# Control edges from the operating point
+def test_control_edges_start_from_their_own_operating_point():
+    cell = setup.load_cell("itsal_mux2scl_db_1")
+    decks = [deck for deck in run.plan(cell, TYPICAL, SLEWS) if deck.kind == "arc"]
+    held = [deck for deck in decks if deck.meta["held"]]
+    print(len(decks), "arc decks,", len(held), "held")
+    assert {deck.meta["pin"] for deck in held} == {"S"}
+    assert {deck.meta["pin"] for deck in decks if not deck.meta["held"]} == {"A0", "A1"}
+    assert len(held) == 2 * len(scl.LOADS)
+
+    for deck in held:
+        lines = deck.text.splitlines()
+        start = lines.index(".control")
+        trans = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+        assert deck.runs == len(trans) == 2 * len(setup.STATIC_SLEWS)
+
+        # Reset, then S and S_N held at their levels before the edge from 0 to START
+        for count, number in enumerate(trans):
+            before = 0.0 if count % 2 == 0 else TYPICAL.vdd
+            assert number - 3 > start and lines[number - 3] == "reset"
+            for offset, name, level in ((2, "vs", before), (1, "vs_n", TYPICAL.vdd - before)):
+                line = lines[number - offset]
+                assert line.startswith(f"alter @{name}[pwl] = [ ")
+                points = [float(word) for word in line.split("[ ")[1].rstrip(" ]").split()]
+                assert points[:4] == [0.0, level, scl.START * 1e-9, level]
+                assert points[-1] == TYPICAL.vdd - level
+
+
+def held_row(cell, slew, load, edge, delays, follows=True):
+    """One edge line of a held S deck; Y falls on edge 0 where it follows A0 = 1, A1 = 0, else it rises."""
+    row = [slew, load, edge, -1e-15, 0.0, 0.0, 0.0, 1e-7]
+    for output in cell.functions:
+        rising = ((edge == 1) == (output == "Y")) == follows
+        start, end = (LOW, HIGH) if rising else (HIGH, LOW)
+        row += [delays["rise" if rising else "fall"], 90e-9, start, end, end]
+    return row
+
+
+@pytest.fixture(scope="module")
+def select_deck():
+    cell = setup.load_cell("itsal_mux2scl_db_1")
+    side, senses = next((side, senses) for side, senses in scl.pin_sides(cell)["S"] if side == {"A0": 1, "A1": 0})
+    return cell, scl.held_deck(cell, TYPICAL, "S", side, senses, setup.STATIC_SLEWS, 10.0)
+
+
+def test_held_edge_lines_join_per_slew(select_deck):
+    cell, deck = select_deck
+    delays = {"fall": 80e-9, "rise": 60e-9}
+    rows = [held_row(cell, slew, 10.0, edge, delays) for slew in setup.STATIC_SLEWS for edge in (0, 1)]
+    joined = scl.joined_edges(rows, deck.meta)
+    assert len(joined) == len(setup.STATIC_SLEWS)
+    found, _ = scl.point_values(joined[1], deck.meta, list(cell.functions))
+    print("Y", found["Y"], "Y_N", found["Y_N"])
+    assert found["Y"]["fall"][0] == pytest.approx(80.0)
+    assert found["Y"]["rise"][0] == pytest.approx(60.0)
+    assert found["Y_N"]["rise"][0] == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("swap edges", "not the two edges"),
+    ("other slew", "not the two edges"),
+    ("other load", "not the two edges"),
+    ("drop line", "edge lines, not"),
+    ("short line", "edge lines of"),
+])
+def test_held_edge_lines_out_of_order_fail(select_deck, change, message):
+    cell, deck = select_deck
+    rows = [held_row(cell, slew, 10.0, edge, {"fall": 80e-9, "rise": 60e-9})
+            for slew in setup.STATIC_SLEWS for edge in (0, 1)]
+    if change == "swap edges":
+        rows[2], rows[3] = rows[3], rows[2]
+    elif change == "other slew":
+        rows[3][0] = setup.STATIC_SLEWS[2]
+    elif change == "other load":
+        rows[3][1] = 3.0
+    elif change == "drop line":
+        rows = rows[:-1]
+    else:
+        rows[3] = rows[3][:-1]
+    print(change)
+    with pytest.raises(CharError, match=message):
+        scl.joined_edges(rows, deck.meta)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slower_held_side_state_kept(reverse):
+    cell = setup.load_cell("itsal_mux2scl_db_1")
+    results = []
+    for load in scl.LOADS:
+        for side, senses in scl.pin_sides(cell)["S"]:
+            deck = scl.held_deck(cell, TYPICAL, "S", side, senses, setup.STATIC_SLEWS, load)
+            # The slower fall is at A0 = 1 and the slower rise at A0 = 0
+            follows = side["A0"] == 1
+            delays = {"fall": 85e-9, "rise": 60e-9} if follows else {"fall": 81e-9, "rise": 62e-9}
+            rows = [held_row(cell, slew, load, edge, delays, follows)
+                    for slew in setup.STATIC_SLEWS for edge in (0, 1)]
+            results.append((deck, rows))
+    leakage = scl.leakage_deck(cell, TYPICAL, [{"S": 0}, {"S": 1}])
+    results.append((leakage, [[0, 380.0, 9.8e-8, 1.8e-7, LOW, HIGH], [1, 380.0, 9.8e-8, 1.8e-7, HIGH, LOW]]))
+    results = results[::-1] if reverse else results
+    cell.inputs = ["S"]
+    data = scl.collect(cell, TYPICAL, results, SLEWS)
+    arc = next(arc for arc in data["arcs"] if arc["output"] == "Y" and arc["related"] == "S")
+    print("reversed" if reverse else "as planned", "fall", arc["cell_fall"][1], "rise", arc["cell_rise"][1])
+    assert arc["side_states"] == ["!A0 & A1", "A0 & !A1"]
+    assert arc["sense"] == "non_unate"
+    assert all(value == pytest.approx(85.0) for row in arc["cell_fall"] for value in row)
+    assert all(value == pytest.approx(62.0) for row in arc["cell_rise"] for value in row)

@@ -301,38 +301,111 @@ def arc_deck(cell, corner, pin, side, senses, slews, load):
     lines += [".control", "set noaskquit", f"tran {MAX_STEP:g}n {end + MAX_STEP:.6g}n 0 {MAX_STEP:g}n"]
     for number, (slew, rise, fall, stop) in enumerate(edges):
         words = [f"{slew:g}", f"{load:g}"]
-        for edge, (start, finish, moving) in enumerate(((rise, fall, "rise"), (fall, stop, "fall"))):
-            tag = f"{number}_{edge}"
-            settle = SETTLE + SETTLE_PER_FF * load
-            lines.append(f"meas tran q{tag} integ i(vdd) from={start:.6g}n to={finish:.6g}n")
-            lines.append(f"meas tran i{tag} avg i(vdd) from={finish - settle / 10:.6g}n to={finish:.6g}n")
-            lines.append(f"meas tran c{tag} integ i(v{pin.lower()}) from={start:.6g}n to={finish:.6g}n")
-            lines.append(f"meas tran n{tag} integ i(v{complement.lower()}) from={start:.6g}n to={finish:.6g}n")
-            lines.append(f"meas tran t{tag} avg i(vprobe_tail) from={finish - settle / 10:.6g}n to={finish:.6g}n")
-            words += [f"$&q{tag}", f"$&i{tag}", f"$&c{tag}", f"$&n{tag}", f"$&t{tag}"]
-            for output in cell.functions:
-                sense = senses[output]
-                key = f"{output.lower()}{tag}"
-                direction = moving if sense == "positive" else ("fall" if moving == "rise" else "rise")
-                lines += [
-                    f"meas tran a{key} find v({output}) at={start:.6g}n",
-                    f"meas tran b{key} find v({output}) at={finish:.6g}n",
-                    f"meas tran e{key} find v({output}) at={finish - settle / 10:.6g}n",
-                    f"let m{key} = (a{key} + b{key}) / 2",
-                    f"let l{key} = a{key} + 0.2 * (b{key} - a{key})",
-                    f"let u{key} = a{key} + 0.8 * (b{key} - a{key})",
-                    f"meas tran d{key} trig v({pin}) val={middle:.6g} {moving}=1 td={start:.6g}n "
-                    f"targ v({output}) val=$&m{key} {direction}=1 td={start:.6g}n",
-                    f"meas tran s{key} trig v({output}) val=$&l{key} {direction}=1 td={start:.6g}n "
-                    f"targ v({output}) val=$&u{key} {direction}=1 td={start:.6g}n",
-                ]
-                words += [f"$&d{key}", f"$&s{key}", f"$&a{key}", f"$&b{key}", f"$&e{key}"]
+        for edge, (start, finish) in enumerate(((rise, fall), (fall, stop))):
+            found, printed = edge_measures(cell, pin, senses, f"{number}_{edge}", edge, start, finish, middle, load)
+            lines += found
+            words += printed
         lines.append(f'echo "{MARKER} {" ".join(words)}"')
     lines += [".endc", ".end", ""]
     least = {output: least_swing(cell, vdd) for output in cell.functions}
+    windows = {slew: ((rise, fall), (fall, stop)) for slew, rise, fall, stop in edges}
     meta = {"pin": pin, "complement": complement, "side": side, "senses": senses, "load": load,
-            "slews": list(slews), "edges": edges, "vdd": vdd, "swing": high - low, "least_swing": least}
+            "slews": list(slews), "windows": windows, "held": False, "vdd": vdd, "swing": high - low,
+            "least_swing": least}
     return Deck((cell.name, corner.name, "arc", pin, when(side), load), "\n".join(lines), len(slews), "arc", meta)
+
+
+def edge_measures(cell, pin, senses, tag, edge, start, finish, middle, load):
+    """Measures of one edge of the pin pair over [start, finish] ns, and the words that print them.
+
+    Edge 0 is the pin rising, edge 1 the pin falling.
+    """
+    complement = cell.scl.pairs[pin]
+    moving = "rise" if edge == 0 else "fall"
+    settle = SETTLE + SETTLE_PER_FF * load
+    lines = [
+        f"meas tran q{tag} integ i(vdd) from={start:.6g}n to={finish:.6g}n",
+        f"meas tran i{tag} avg i(vdd) from={finish - settle / 10:.6g}n to={finish:.6g}n",
+        f"meas tran c{tag} integ i(v{pin.lower()}) from={start:.6g}n to={finish:.6g}n",
+        f"meas tran n{tag} integ i(v{complement.lower()}) from={start:.6g}n to={finish:.6g}n",
+        f"meas tran t{tag} avg i(vprobe_tail) from={finish - settle / 10:.6g}n to={finish:.6g}n",
+    ]
+    words = [f"$&q{tag}", f"$&i{tag}", f"$&c{tag}", f"$&n{tag}", f"$&t{tag}"]
+    for output in cell.functions:
+        key = f"{output.lower()}{tag}"
+        direction = moving if senses[output] == "positive" else ("fall" if moving == "rise" else "rise")
+        lines += [
+            f"meas tran a{key} find v({output}) at={start:.6g}n",
+            f"meas tran b{key} find v({output}) at={finish:.6g}n",
+            f"meas tran e{key} find v({output}) at={finish - settle / 10:.6g}n",
+            f"let m{key} = (a{key} + b{key}) / 2",
+            f"let l{key} = a{key} + 0.2 * (b{key} - a{key})",
+            f"let u{key} = a{key} + 0.8 * (b{key} - a{key})",
+            f"meas tran d{key} trig v({pin}) val={middle:.6g} {moving}=1 td={start:.6g}n "
+            f"targ v({output}) val=$&m{key} {direction}=1 td={start:.6g}n",
+            f"meas tran s{key} trig v({output}) val=$&l{key} {direction}=1 td={start:.6g}n "
+            f"targ v({output}) val=$&u{key} {direction}=1 td={start:.6g}n",
+        ]
+        words += [f"$&d{key}", f"$&s{key}", f"$&a{key}", f"$&b{key}", f"$&e{key}"]
+    return lines, words
+
+
+def pwl_vector(points):
+    return "[ " + " ".join(f"{time * 1e-9:.9g} {value:.6g}" for time, value in points) + " ]"
+
+
+def held_deck(cell, corner, pin, side, senses, slews, load):
+    """One transient per slew and edge, each from its own operating point, with the side pairs held.
+
+    A control edge must start from a level held since the operating point, because the common source
+    of the data pair that a switch leaves off floats and creeps for microseconds, and the next edge is
+    slower the longer it crept.
+    """
+    vdd = corner.vdd
+    complement = cell.scl.pairs[pin]
+    low, high = pin_levels(cell, pin, vdd)
+    lines = header(cell, corner, f"held arc {cell.name} {pin} {when(side) or '-'} {load:g} fF {corner.name}")
+    # Go straight to source stepping. Both gmin steppings fail at this fixture's operating points before
+    # source stepping converges, and skipping them saves about a second on every edge.
+    lines.append(".option gminsteps=0")
+    fixture, _ = fixture_lines(cell)
+    lines += fixture
+    # PWL sources, which alter sets again for every edge
+    lines.append(ramp_source(f"v{pin.lower()}", pin, low, high, edges_of(slews[:1], load), True))
+    lines.append(ramp_source(f"v{complement.lower()}", complement, low, high, edges_of(slews[:1], load), False))
+    lines += held_sources(cell, side, vdd)
+    lines += dut_line(cell)
+    for output in cell.functions:
+        lines.append(f"cl{output.lower()} {output} 0 {load * 1e-15:.6g}")
+
+    # Every edge starts at START from its own operating point
+    middle = (low + high) / 2
+    lines += [".control", "set noaskquit"]
+    windows = {}
+    for number, slew in enumerate(slews):
+        finish = START + half(slew, load)
+        windows[slew] = ((START, finish), (START, finish))
+        ramp = RAMP_PER_SLEW * slew
+        for edge in (0, 1):
+            # Reset first, because an operating point that starts from the last transient's solution
+            # can settle in the bias cell's starved state at the slow corner
+            before, after = (low, high) if edge == 0 else (high, low)
+            lines.append("reset")
+            lines.append(f"alter @v{pin.lower()}[pwl] = {pwl_vector([(0, before), (START, before), (START + ramp, after)])}")
+            lines.append(f"alter @v{complement.lower()}[pwl] = "
+                         f"{pwl_vector([(0, after), (START, after), (START + ramp, before)])}")
+            # Run one step past the last measure, which ngspice cannot take at the very end
+            lines.append(f"tran {MAX_STEP:g}n {finish + MAX_STEP:.6g}n 0 {MAX_STEP:g}n")
+            found, printed = edge_measures(cell, pin, senses, f"{number}_{edge}", edge, START, finish, middle, load)
+            lines += found
+            lines.append(f'echo "{MARKER} {slew:g} {load:g} {edge} {" ".join(printed)}"')
+            lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    least = {output: least_swing(cell, vdd) for output in cell.functions}
+    meta = {"pin": pin, "complement": complement, "side": side, "senses": senses, "load": load,
+            "slews": list(slews), "windows": windows, "held": True, "vdd": vdd, "swing": high - low,
+            "least_swing": least}
+    return Deck((cell.name, corner.name, "held", pin, when(side), load), "\n".join(lines), 2 * len(slews), "arc", meta)
 
 
 def leakage_deck(cell, corner, chosen):
@@ -426,10 +499,12 @@ def plan(cell, corner, slews):
     """Every deck of one cell at one corner, on the data slew axis given."""
     found = []
     for pin, sides in pin_sides(cell).items():
-        axis = slews if pin in cell.scl.data else STATIC_SLEWS
         for side, senses in sides:
             for load in LOADS:
-                found.append(arc_deck(cell, corner, pin, side, senses, axis, load))
+                if pin in cell.scl.data:
+                    found.append(arc_deck(cell, corner, pin, side, senses, slews, load))
+                else:
+                    found.append(held_deck(cell, corner, pin, side, senses, STATIC_SLEWS, load))
     found.append(leakage_deck(cell, corner, list(states(cell.inputs))))
     return found
 
@@ -479,10 +554,9 @@ def point_values(row, meta, outputs):
     vdd, load = meta["vdd"], meta["load"]
     slew = row[0]
     where = f"{meta['pin']} {when(meta['side']) or '-'} at {slew:g} ns, {load:g} fF"
-    entry = next((edge for edge in meta["edges"] if abs(edge[0] - slew) <= 1e-9 * max(1.0, slew)), None)
-    if entry is None or abs(row[1] - load) > 1e-9 * max(1.0, load):
+    windows = next((found for axis, found in meta["windows"].items() if abs(axis - slew) <= 1e-9 * max(1.0, slew)), None)
+    if windows is None or abs(row[1] - load) > 1e-9 * max(1.0, load):
         raise CharError(f"{where}: the result line names slew {row[0]:g} and load {row[1]:g}")
-    _, rise, fall, stop = entry
     edges = edge_values(row, meta, outputs)
 
     # The bias must hold the tail current, judged on the current and not on VBN
@@ -492,7 +566,7 @@ def point_values(row, meta, outputs):
                         f"between the ends of the two edges ({SETTLED_TAIL:.0%} allowed)")
     found, charges = {}, {}
     for edge, ((charge, standing, pin_charge, complement_charge, _), per_output), (start, finish) in zip(
-            (0, 1), edges, ((rise, fall), (fall, stop))):
+            (0, 1), edges, windows):
         joules = energy(charge, standing, (finish - start) * 1e-9, load, vdd, len(outputs))
         for output, (delay, transition, before, after, residue) in per_output.items():
             # Half the stated window only shows that the output switched; the window is the spec rows' to judge
@@ -519,6 +593,21 @@ def point_values(row, meta, outputs):
     return found, charges
 
 
+def joined_edges(rows, meta):
+    """Join the two edge lines of each slew of a held deck into one line of both edges."""
+    where = f"{meta['pin']} {when(meta['side']) or '-'} at {meta['load']:g} fF"
+    if len(rows) != 2 * len(meta["slews"]):
+        raise CharError(f"{where}: {len(rows)} edge lines, not {2 * len(meta['slews'])}")
+    joined = []
+    for rise, fall in zip(rows[0::2], rows[1::2]):
+        if len(rise) != len(fall) or len(rise) < 3:
+            raise CharError(f"{where}: edge lines of {len(rise)} and {len(fall)} values")
+        if rise[:2] != fall[:2] or rise[2] != 0 or fall[2] != 1:
+            raise CharError(f"{where}: edge lines {rise[:3]} and {fall[:3]} are not the two edges of one point")
+        joined.append(rise[:2] + rise[3:] + fall[3:])
+    return joined
+
+
 def collect(cell, corner, results, slews):
     """The result dictionary of one source-coupled cell and corner."""
     outputs = list(cell.functions)
@@ -539,6 +628,8 @@ def collect(cell, corner, results, slews):
             continue
         meta = deck.meta
         axis = meta["slews"]
+        if meta["held"]:
+            rows = joined_edges(rows, meta)
         for row in rows:
             values, charge = point_values(row, meta, outputs)
             i = index_of(axis, row[0])

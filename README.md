@@ -53,15 +53,17 @@ The whole `signoff run` of commit e77aec2 took 15 s of wall time (68 CPU-seconds
 
 The characteriser `itsal.char` simulates the netlist that `signoff extract` writes, with the kit's ngspice models at both locked corners. Static tables are 5 × 5, over 0.02 to 1.5 ns of input slew (20 to 80 %) and 1 to 40 fF of load, with delays at 50 % of VDD. Each deck sweeps its table inside one ngspice process, and the decks run in a pool with one ngspice thread per worker. Energy is the charge from VDD per output transition less the standing current and the load's CV², and leakage covers every input state. Each characterisation uses 660 ngspice runs per corner for the static cells (1,320 of the 2,800-run static budget over both corners) and 158 per corner for the kit's `sg13g2_mux2_1`. In the clean-clone `.ci/run` of commit e77aec2 it took 59 s on 8 cores.
 
-The source-coupled cells are characterised on the netlists that `signoff` simulates for them (`extracted`, Magic's netlist with the island capacitors) with the same fixture as `signoff`: the bias cell fed with 100 nA of `IREF` through a PMOS mirror, `VREF` at VDD − 0.2 V and 2 pF of stripe on `VBN` and `VBP`. The fixture's lines are read from `signoff/itsal.toml`, and the characteriser stops when the fixture leaves a bias pin of the cell floating. The data pins `A`/`A_N` switch together between their configured levels (VDD − 0.2 V and VDD), and the control pins `S`/`S_N` switch together between the rails. Input thresholds are at 50 % of each pin's own levels, and output delays and slews are taken at 50 % and at 20 and 80 % of the output's own settled levels before and after the edge, as `signoff` measures a reduced-swing output. A point fails when an output moves by less than half of its stated window or has not settled to 0.5 % of its swing by the next edge.
+The source-coupled cells are characterised on the netlists that `signoff` simulates for them (`extracted`, Magic's netlist with the island capacitors) with the same fixture as `signoff`: the bias cell fed with 100 nA of `IREF` through a PMOS mirror, `VREF` at VDD − 0.2 V and 2 pF of stripe on `VBN` and `VBP`. The fixture's lines are read from `signoff/itsal.toml`, and the characteriser stops when the fixture leaves a bias pin of the cell floating. The data pins `A`/`A_N` switch together between their configured levels (VDD − 0.2 V and VDD), and the control pins `S`/`S_N` switch together between the rails. Input thresholds are at 50 % of each pin's own levels, and output delays and slews are taken at 50 % and at 20 and 80 % of the output's own settled levels before and after the edge, as `signoff` measures a reduced-swing output. A point fails when an output moves by less than half of its stated window or has not settled to 0.5 % of its swing by the end of its edge's window.
 
 | item | data pins | control pins |
 |---|---|---|
 | table | 4 × 4 | 5 × 4 |
 | input slew (20 to 80 %) | 0.5, 1, 2 and 4 times the operating slew | 0.02 to 1.5 ns, the static axis |
 | load on each output | 1, 3, 10 and 40 fF | 1, 3, 10 and 40 fF |
+| transients | one per load, in which the pair rises and falls once for every slew | one per slew and edge, from the operating point |
+| ngspice runs a corner, each MUX2 | 64 | 80 |
 
-The operating slew is the slower output edge of an `itsal_bufscl_1` that drives another one through 2 fF of wire on each net, simulated at each corner before the tables and rounded to two digits. It was 100 ns at `typ_0p80V_25C` and 85 ns at `slow_0p72V_m40C` in the `make liberty` run that wrote the committed libraries. Each deck holds one transient at one load in which the pin pair rises and falls once for every slew. Both outputs are measured in every transient, and each carries half of the cell's energy. Leakage is the static power of the cell with its fixture from every source, so it holds `I_SS`, the bias cell's own current and both mirror branches, as `signoff` measures it. Energy follows `signoff`'s definition: the charge from VDD beyond the standing current, less C·VDD²/2 for each switching output. The tail draws a constant current, so the supply delivers almost no charge beyond `I_SS` and the tables hold close to −C·VDD²/2 per output. The datasheets give `I_SS` and the bias cell's own current apart. The family takes 243 ngspice runs per corner (486 of the 1,000-point budget over both corners), and `tests/test_char_scl.py` holds the count to that budget.
+The operating slew is the slower output edge of an `itsal_bufscl_1` that drives another one through 2 fF of wire on each net, simulated at each corner before the tables and rounded to two digits. It was 100 ns at `typ_0p80V_25C` and 85 ns at `slow_0p72V_m40C` in the `make liberty` run that wrote the committed libraries. A control edge starts from an operating point with the pin pair at its level before the edge. While a switch is off, the common source of its data pair floats and creeps up for microseconds, and the later edge is slower the longer the select was held, so only an edge from the operating point gives the delay of a held select. Every control edge counts as one run. Both outputs are measured in every transient, and each carries half of the cell's energy. Leakage is the static power of the cell with its fixture from every source, so it holds `I_SS`, the bias cell's own current and both mirror branches, as `signoff` measures it. Energy follows `signoff`'s definition: the charge from VDD beyond the standing current, less C·VDD²/2 for each switching output. The tail draws a constant current, so the supply delivers almost no charge beyond `I_SS` and the tables hold close to −C·VDD²/2 per output. The datasheets give `I_SS` and the bias cell's own current apart. The family takes 323 ngspice runs per corner (646 of the 1,000-point budget over both corners), and `tests/test_char_scl.py` holds the count to that budget.
 
 | view | built into | committed in |
 |---|---|---|
