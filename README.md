@@ -47,7 +47,7 @@ make test     # the same build, the unit tests, then signoff run signoff/itsal.t
 
 A source-coupled row of `signoff/pending` (`itsal:spec:scl_<row>/schematic`, `itsal:spec:scl_<row>` with a figure, `itsal:goals:spec.scl_<row>`) states its measured figure as `<figure> [unit] against <bound>`, for example `least swing 140.9 mV against 165`, where the bound is the row's `min` or `max`. A goal row whose figure exists only as ROW/schematic must name that figure (`spec.scl_<row>.schematic`) or say "on the schematic". After `signoff run`, `make held` fails when `build/signoff/itsal/report.json` shows a figure worse than its row states by more than half a unit in the last printed digit, and it names every row whose figure has improved so that you can update or remove it.
 
-The whole `signoff run` of commit e77aec2 took 15 s of wall time (68 CPU-seconds) on an 8-core machine for the cells above and the routed block, and the whole `.ci/run` of that commit on a clean clone took 96 s there. With the one-level source-coupled rows on the schematics (484 ngspice runs, `doc/scl_design.rst`) and the floorplan sketches' DRC and placement tests, the clean-clone `.ci/run` of commit 82bd9cb took 219 s there, 90 s of it in the `spec` check. With the bias cell in every source-coupled bench and its own loop and start-up benches (516 ngspice runs per `signoff run`), the clean-clone `.ci/run` of commit fbf9c70 took 357 s there (36 CPU-minutes), 214 s of it in the `spec` check. With the drawn source-coupled cells, whose rows run on their extracted netlists, the clean-clone `.ci/run` of commit edcc5bc took 465 s there, 321 s of it in the `spec` check. With the drawn bias cell on its extracted netlist as well, the clean-clone `.ci/run` of commit 976fd28 took 944 s there, 730 s of it in the `spec` check.
+The whole `signoff run` of commit e77aec2 took 15 s of wall time (68 CPU-seconds) on an 8-core machine for the cells above and the routed block, and the whole `.ci/run` of that commit on a clean clone took 96 s there. With the one-level source-coupled rows on the schematics (484 ngspice runs, `doc/scl_design.rst`) and the floorplan sketches' DRC and placement tests, the clean-clone `.ci/run` of commit 82bd9cb took 219 s there, 90 s of it in the `spec` check. With the bias cell in every source-coupled bench and its own loop and start-up benches (516 ngspice runs per `signoff run`), the clean-clone `.ci/run` of commit fbf9c70 took 357 s there (36 CPU-minutes), 214 s of it in the `spec` check. With the drawn source-coupled cells, whose rows run on their extracted netlists, the clean-clone `.ci/run` of commit edcc5bc took 465 s there, 321 s of it in the `spec` check. With the drawn bias cell on its extracted netlist as well, the clean-clone `.ci/run` of commit 976fd28 took 944 s there, 730 s of it in the `spec` check. With every control edge of the source-coupled characterisation started from its own operating point, the clean-clone `.ci/run` of commit 3621209 took 777 s there (5,022 s user and 61 s system), 508 s of it in the `spec` check and 123 s in the characterisation of every family.
 
 ## Timing views
 
