@@ -419,3 +419,9 @@ comes with a later part, the row says so.
      - high
      - Each control edge starts from its own operating point.
      - ``tests/test_scl_select_hold.py`` at both corners.
+   * - 24
+     - The steering row holds only with both outputs held at VDD − VSW and
+       the loads off. In a gate the span at 125 °C exceeds 165 mV.
+     - medium
+     - The design note and both rows state it.
+     - No run, because only documents changed.

@@ -226,10 +226,19 @@ n·U_T·ln 19 plus the pair's input offset. Thirty samples reach only about two
 standard deviations, so the bench ``scl_steer`` adds a fixed offset of three
 standard deviations in both signs and takes the worse one. The kit gives each
 lv NMOS a threshold mismatch of 3.9 mV·µm, so a 3.00/0.13 pair has an offset
-of 8.83 mV (1 σ) and the bench adds 26.5 mV. With the bias cell the span is
-120.6 mV without the offset and 147.1 mV with it at ss, 125 °C and 100 nA. The
-worst span is 161.4 mV at tt, 125 °C and 1 µA, where the pair nears moderate
-inversion. The slope factor n is 1.19 at ss, 125 °C and 100 nA.
+of 8.83 mV (1 σ) and the bench adds 26.5 mV. ``scl_steer`` holds both outputs
+at VDD − VSW with the loads off, so no drain moves while the pair steers. With
+the bias cell the span is then 120.6 mV without the offset and 147.1 mV with it
+at ss, 125 °C and 100 nA. The worst span is 161.4 mV at tt, 125 °C and 1 µA,
+where the pair nears moderate inversion. The slope factor n is 1.19 at ss,
+125 °C and 100 nA.
+
+In a gate with its loads, the conducting data device's drain sits at the low
+level and the other device's drain at VDD, and drain-induced barrier lowering
+of the 0.13 µm data devices works against the steering. The span at 125 °C is
+wider there and exceeds the 165 mV bound, so an input at ``VSW_MIN`` steers
+less than 95 % of ``I_SS`` in a gate. The steering row is met only with both
+outputs held.
 
 Bias cell
 ---------
@@ -637,11 +646,11 @@ cell, Results).
      - 0.892 to 1.117
      - met outside ss, −40 °C
    * - ``scl_steering``
-     - ``scl_steer``
+     - ``scl_steer``, both outputs held at VDD − VSW, loads off
      - ≤ 165 mV at 125 °C
      - ≤ 150.9 mV
      - ≤ 161.4 mV
-     - met
+     - met with both outputs held; not met in a gate with its loads
    * - ``scl_chain_swing_min``, ``scl_chain_swing_max``
      - ``scl_chain``
      - 165 to 240 mV
