@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from itsal.char import run
+from itsal.char.deck import MARKER, Deck
 from itsal.views import libcheck, liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,18 +89,8 @@ def deck_text(corner, states, edge, output):
         f"targ v({node}) val=$&middle fall=1 td={EDGE:g}n",
     ]
     words = ["$&tail", "$&before", "$&after", "$&late", "$&delay"]
-    lines += [f'echo "HELD {" ".join(words)}"', ".endc", ".end", ""]
+    lines += [f'echo "{MARKER} {" ".join(words)}"', ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def check_log(log):
-    started = log.count("Note: Starting source stepping")
-    completed = log.count("Note: Source stepping completed")
-    for line in log.splitlines():
-        if re.search(r"^\s*(error|fatal)\b|no such vector|could not find", line, re.IGNORECASE):
-            raise AssertionError(f"ngspice: {line}")
-        if "failed" in line and not ("gmin stepping failed" in line and started and completed == started):
-            raise AssertionError(f"ngspice: {line}")
 
 
 def simulate(corner, states, edge, output, folder):
@@ -113,11 +105,8 @@ def simulate(corner, states, edge, output, folder):
                           env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     log = done.stdout + done.stderr
     (folder / "ngspice.out").write_text(log)
-    assert done.returncode == 0, f"ngspice exit code {done.returncode}: {log[-2000:]}"
-    check_log(log)
-    found = [line.split()[1:] for line in log.splitlines() if line.startswith("HELD ")]
-    assert len(found) == 1, f"{folder}: {len(found)} result lines: {log[-2000:]}"
-    values = [float(word) for word in found[0]]
+    rows = run.parse_output(log, Deck(CELL, "", 1, "held", {}), folder, done.returncode)
+    values = rows[0]
     assert len(values) == 5
     return values[0], dict(zip(("before", "after", "late", "delay"), values[1:]))
 
